@@ -6,9 +6,9 @@ SIGNOFF = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
-          vi_loop cmfb_loop miller_amp offset_loop bias_startup
+          vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up
 
-.PHONY: all setup rtl switch-levels probe-cells levels test signoff clean $(BENCHES)
+.PHONY: all setup rtl switch-levels probe-cells levels crossings tracking-range test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -45,9 +45,9 @@ probe-cells: benches/probe_cells.spice
 benches/probe_cells.spice: scripts/probe_cells.py cells/offset_loop.spice
 	python3 scripts/probe_cells.py --output $@
 
-# operating points against the level plan, at typical and slow_cold
+# operating points against the level plan, at every corner
 levels: setup rtl
-	for corner in typical slow_cold; do \
+	for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim signoff/lulvga.toml levels --corner $$corner --samples 0 || exit 1; \
 	  grep ' = ' build/signoff/lulvga.sim.levels/spec/levels/$$corner/run.log || exit 1; \
 	done
@@ -55,6 +55,14 @@ levels: setup rtl
 # one bench at one corner: make settling CORNER=slow_cold
 $(BENCHES): setup rtl
 	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER)
+
+# records outside CI, written into the design notes
+crossings: setup rtl
+	$(SIGNOFF) run records/crossings.toml
+
+tracking-range: setup rtl
+	$(SIGNOFF) sim records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
+	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -29,14 +29,20 @@ Values moved from the plan
      - Each return sink carries half the tail and the 100 uA common-gate current.
    * - Fold node
      - about 0.25 V
-     - 0.33 V at typical, 0.25 V at slow_cold
-     - Set by the common-gate bias (10 uA through 30 kohm of rppd), which follows the NMOS
-       threshold.
+     - 0.20 V at typical, 0.16 V at slow_cold, 0.24 V at fast_hot
+     - Set by the common-gate bias (10 uA through 15.6 kohm of rppd). It keeps about 60 mV
+       above the return sinks' Vdsat at every corner, because both scale as
+       1/(mobility·R), and stays below the Gm pair's 0.45 V Vsd bound.
+   * - Return sinks
+     - not sized
+     - l=2u
+     - A Vdsat of 0.14 V at typical (0.18 V at fast_hot) leaves the fold node room at fast_hot.
    * - Miller output level
      - near mid-supply
-     - 0.54 V at typical, 0.45 V at slow_cold
-     - A matched 6.2 uA sink on each inverting input lifts Y above X by I·Rf. An earlier
-       common-mode loop latched (see below).
+     - 0.60 V at typical, 0.54 V at slow_cold, 0.66 V at fast_hot
+     - A matched sink on each inverting input lifts Y above X by I·Rf. The sink current is
+       (vdd - Vlift)/(2 Rrep), so Y follows vdd/2. An earlier common-mode loop latched (see
+       below).
    * - Rf bypass capacitor Cf
      - not planned
      - 3 pF
@@ -144,8 +150,14 @@ time counts from its start. It reads 0.99 us at typical, so the bias follows the
 **A second operating point.** With the Miller amplifier broken at its drive gate by a 0 V
 source, ngspice's operating point landed with both Miller outputs at 0.05 V, and a transient
 from there stayed. The device currents printed at the first-stage output did not balance, so
-the state may be a numerical artefact. Every channel bench starts from the intended point, but
-power-up into this state has not been simulated; it is listed as pending.
+the state may be a numerical artefact. The power_up bench now starts the whole channel from a
+dead supply (every node at zero, a 1 us ramp) with the sequencer's reset sequence running, and
+steps to code 42 at 25 us. During reset the Miller outputs rise to about 1.04 V in the low-gain
+window and come back to their rest level within 1 us of the restore window. In runs of
+2026-12-23 (schematic) the channel reaches its intended point at typical, slow_cold and
+fast_hot, and in five mismatch samples at typical and at fast_hot: the Miller outputs keep at
+least 0.24 V from either rail and the output offset is at most 7.3 mV. The power_up rows of the project's
+own configuration hold this at every whole run.
 
 Levels
 ------

@@ -91,9 +91,10 @@ plan as written.
        differential path Y rests at X's 0.29 V. At slow_cold one side then clips at about
        3 mV at X, near 2.5 sigma of offset.
      - blocks corner on affected dies
-     - A matched sink on each inverting input draws 6.2 uA through Rf and lifts Y by 0.31 V
-       in both gain modes.
-     - ``make levels`` prints the Miller input range (±8.7 mV at slow_cold); the
+     - A matched sink on each inverting input draws about 6 uA through Rf and lifts Y by about
+       0.31 V in both gain modes. The sink current follows the supply, so Y rests near vdd/2 at
+       every corner (F6 below).
+     - ``make levels`` prints the Miller input range (±11.1 mV at slow_cold); the
        highpass_corner_mismatch row
    * - DR9
      - The Miller amplifier's margin is planned in its Rf/Rg network alone, but C1 returns Y
@@ -102,3 +103,41 @@ plan as written.
      - The miller_amp bench cuts both Miller outputs inside a generated copy of offset_loop,
        so Rf/Rg, C1 and the X loads are all in the loop, in every mode.
      - miller_amp bench (high, low, restore and common mode)
+
+A review of the built first cut read its netlists, logs and waveforms. Its findings are
+numbered F1 to F7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - A state with both Miller outputs near 0.05 V was found by an operating point with the
+       Miller amplifier broken; whether power-up reaches it was not simulated.
+     - blocks corner and offset if reached
+     - None needed in the circuit. The channel was simulated from a dead supply with the
+       sequencer's reset running, and it reaches its intended point.
+     - power_up bench and its four rows (three corners and five mismatch samples)
+   * - F6
+     - The Miller sinks were a fixed mirror of the loop's bias, whose current scales as
+       1/(mobility·R). At slow_cold Y rested at 0.45 V against a centre of 0.54 V, so the low
+       side lost 54 mV of swing and the input range fell to ±8.7 mV.
+     - margin
+     - The sinks mirror (vdd - Vlift)/Rrep from a resistor of Rf's own rppd into a diode near
+       weak inversion, so Y - X = 0.32 (vdd - Vlift). Y now rests at 0.599, 0.542 and 0.665 V
+       at typical, slow_cold and fast_hot, within 5 mV of vdd/2.
+     - ``make levels`` (Miller rest level and range at each corner)
+   * - F7
+     - The fold node sat at 0.332 V at typical, 2 mV inside the Gm pair's 0.45 V Vsd bound,
+       and at 0.423 V at fast_hot, 144 mV inside it.
+     - margin
+     - The common-gate bias resistor went from 30 to 15.6 kohm, and the return sinks from
+       l=4u to l=2u so their Vdsat leaves room beneath. The fold node sits at 0.202, 0.165
+       and 0.245 V, with 0.127, 0.226 and 0.032 V to the bound and 63, 62 and 66 mV above the
+       sinks' Vdsat.
+     - ``make levels`` (fold node and its margin at each corner)
