@@ -1,4 +1,5 @@
 CORNER ?= typical
+JOBS ?= 2
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 IVERILOG ?= iverilog
@@ -58,10 +59,10 @@ $(BENCHES): setup rtl
 
 # records outside CI, written into the design notes
 crossings: setup rtl
-	$(SIGNOFF) run records/crossings.toml
+	$(SIGNOFF) run -j $(JOBS) records/crossings.toml
 
 tracking-range: setup rtl
-	$(SIGNOFF) sim records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
+	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
 
 test: setup rtl
