@@ -3,14 +3,13 @@ lulvga HD3 at 0.4 Vppd out, 2 MHz
 .include $ROOT/cells/lulvga_stage_fine.spice
 .include $ROOT/cells/lulvga_channel.spice
 .include $ROOT/benches/switch_levels.spice
-.param code=0
-.param amplitude={0.1 / pow(10, code / 20)}
+.param code=0 drive=0.1
 
 vdd vdd 0 {vdd}
 
 * differential sine, 1 kohm per side
-vsp sp 0 dc 0.29 sin(0.29 {amplitude} 2meg)
-vsn sn 0 dc 0.29 sin(0.29 {-amplitude} 2meg)
+vsp sp 0 dc 0.29 ac 0.5 sin(0.29 {drive} 2meg)
+vsn sn 0 dc 0.29 ac 0.5 180 sin(0.29 {-drive} 2meg)
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -22,12 +21,23 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 * differential load
 cload outp outn 1p
 
-* 1 us to settle, then 8 whole cycles
+* drive for 0.4 Vppd out, from the small-signal gain at 2 MHz
 .control
 save outp outn
+ac lin 1 2meg 2meg
+let gain = mag(v(outp) - v(outn))
+let drive = 0.1 / mean(gain)
+alterparam drive = $&drive
+reset
+
+* 1 us to settle, then 8 whole cycles
 tran 1n 5u 1u
 linearize v(outp) v(outn)
 let difference = v(outp) - v(outn)
+meas tran top max difference from=1u to=5u
+meas tran bottom min difference from=1u to=5u
+let swing = top - bottom
+echo "output_vppd = $&swing"
 wrdata distortion.dat difference
 .endc
 .end
