@@ -22,6 +22,10 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 cload outp outn 1p
 
 .control
+* ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
+* point stops the run
+optran 1 1 1 0 10u 0
+
 ac dec 40 100 1g
 let gain = db(v(outp) - v(outn))
 meas ac passband find gain at=1e6

@@ -23,6 +23,10 @@ cload outp outn 1p
 
 * drive for 0.4 Vppd out, from the small-signal gain at 2 MHz
 .control
+* ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
+* point stops the run
+optran 1 1 1 0 10u 0
+
 save outp outn
 ac lin 1 2meg 2meg
 let gain = mag(v(outp) - v(outn))

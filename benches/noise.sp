@@ -24,6 +24,10 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 cload outp outn 1p
 
 .control
+* ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
+* point stops the run
+optran 1 1 1 0 10u 0
+
 noise v(outp, outn) vin lin 1 1meg 1meg 1
 setplot noise1
 let density = mean(inoise_spectrum) * 1e9

@@ -20,6 +20,11 @@ iinjn 0 outn dc 0 ac 0
 cload outp outn 1p
 
 .control
+* ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
+* point stops the run. The first 0 skips plain Newton: with the Miller outputs clipped at
+* slow_cold it wandered off, and gmin stepping from the start converges.
+optran 0 1 1 0 10u 0
+
 let mlset = 0*vector(4)
 let lbset = 0*vector(4)
 let vosset = 0*vector(4)

@@ -49,6 +49,10 @@ xf_loop vdd 0 outp outn f_corep f_coren nbias pbias miller_low loop_bypass offse
 cload outp outn 1p
 
 .control
+* ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
+* point stops the run
+optran 1 1 1 0 10u 0
+
 * Tian's method at the p-side probe: a voltage run and a current run per case.
 * side = -1 drives the two probes in antiphase (differential loop), +1 in phase.
 let worst0 = 1000

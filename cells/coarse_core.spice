@@ -9,12 +9,13 @@ xmfn corep gaten forcen vss sg13_lv_nmos w=48u l=0.5u ng=10 as=10.56p ad=9.12p p
 xmb1 pdiode nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb2 pdiode pdiode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb3 sinkbias pdiode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb4 sinkbias sinkbias vss vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmb4 sinkbias sinkbias vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* follower sinks, 40 uA; long channel for output resistance at 0.2 V
-* W/L 40 keeps Vdsat near 0.13 V at fast_hot, where the force node swings to 0.19 V at code 0
-xmsp forcep sinkbias vss vss sg13_lv_nmos w=320u l=8u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
-xmsn forcen sinkbias vss vss sg13_lv_nmos w=320u l=8u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
+* follower sinks, 40 uA
+* W/L 40 keeps Vdsat near 0.13 V at fast_hot, where the force node swings to 0.19 V at code 0;
+* the width stays at 160 um because a wider drain costs the V-I loop its margin at slow_cold
+xmsp forcep sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xmsn forcen sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * top sources, 140 uA each: follower plus offset-loop return
 xmtp corep ctrl vdd vdd sg13_lv_pmos w=112u l=1u ng=10 as=24.64p ad=21.28p ps=138.8u pd=115.8u

@@ -127,12 +127,39 @@ long before the offset loops settle, which takes milliseconds in tracking mode. 
 20 samples came from that fallback. The offset bench now settles the loops in a transient, with
 the sense resistors bypassed for 10 us and then tracking for 10 us, and reads the offset at the
 end. The worst of the first three slow_cold samples fell from 315.5 to 5.0 mV, and the value
-moves by less than 0.01 mV over the tracking half. The same fallback still serves some operating
-points at slow_cold in gain_steps (16 of 43 codes), noise, vi_loop and offset_loop. Their
-figures there are met, but they are taken at a possibly unsettled point; this is listed as
-pending. During gmin stepping at slow_cold ngspice reports singular matrices at an R2 tap that
-sits between two open switches (its only paths are switch leakage, which is near zero at
--40 C) and inside an Rf resistor, which is where the corners work will start.
+moves by less than 0.01 mV over the tracking half. Why the operating point failed is the next
+entry.
+
+**Most operating points at slow_cold came from the transient fallback.** In the run of
+2026-12-23 (schematic) 28 of the 43 codes of gain_steps at slow_cold reached their operating
+point only through ngspice's 10 us transient fallback, and so did vi_loop, offset_loop and noise
+there and power at every corner. The singular-matrix warnings named nodes that reach the rest of
+the circuit through kit resistors only (the middle of Rf, the Rlow and sense strings, R2 taps,
+the Miller zero node). They are symptoms. An iteration had driven voltages past the r3_cmc
+model's vmax of 1e10 V, and the warning lands wherever a resistor string is. Replacing the
+offset loop's resistors by ideal ones moved the warning to an R2 tap and cured nothing, and an
+rshunt of 10 Mohm on every node cured nothing either. Replacing the bias cell by fixed gate
+voltages cleared four of the five failing codes tried. Gmin and source stepping both start from
+a dead bias, so they must cross the point where the start-up device hands over to the beta
+multiplier, and ngspice's stepping lost the solution there. A rhigh leaker of 0.9 Mohm from
+pbias to ground now keeps the pbias diode conducting along the whole path. It adds 0.55 uA at
+typical, and xrbias went from 46 to 50 um, so the bias supply current is within 1 % of its old
+value at every corner (20.7 uA at typical). A 4 Mohm leaker still left two of eight codes on
+the fallback.
+
+The fine stage had a second cause, at power-up. Until the sequencer selects a tap, every fine
+force and sense switch is open, and the R2 string and both sense nodes hang on switch leakage.
+That is the state of the power bench at its operating point, because d_cosim's outputs are zero
+there, and power used the fallback at all three corners. Weak keepers (NMOS 0.15/10 um, gate at
+the supply, about 1 Mohm at slow_cold) now hold each sense node and each outer tap to its force
+node. The offset loop's own switches already have paths (Rbyp and Rlow), and the coarse core
+always selects one of its two taps.
+
+The offset_loop bench's last mode, with the Miller outputs clipped by a 60 mV input offset,
+still fell back at slow_cold. There plain Newton wanders off before gmin stepping starts, so the
+bench skips plain Newton and goes straight to gmin stepping, which converges to the point that
+the fallback had reached. Every AC, noise and distortion bench now deselects the fallback
+(optran with a zero step), so an operating point that fails stops the run and the row fails.
 
 **The noise bench printed no figure.** A one-point noise sweep gives a scalar, which the bench
 indexed. It now takes the mean of the one point.
