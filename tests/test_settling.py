@@ -5,95 +5,150 @@ import sys
 import numpy as np
 import pytest
 
-from lulvga import settling
+from lulvga import settling, settling_bench
 from wrdata_files import write
 
 CASES = pathlib.Path(__file__).parent / "cases"
-TIME = np.arange(0, 60e-6 + 1e-12, 10e-9)
+TIME = np.arange(0, 40e-6 + 1e-12, 10e-9)
 
 
-def step_error(start, amplitude, tau):
-    return np.where(TIME < start, 0.0, amplitude * np.exp(-(TIME - start) / tau))
+def response(before, target, amplitude, tau, start=10e-6):
+    """Output at before until start, then target plus a decaying excursion of amplitude."""
+    return np.where(TIME <= start, before, target + amplitude * np.exp(-(TIME - start) / tau))
 
 
-def run(capsys, path, *steps, tol="0.01", min_window="20e-6"):
-    settling.main([str(path), "--tol", tol, "--min-window", min_window, *[f"--step={step}" for step in steps]])
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+def step(path, name="up", start=10e-6, end=32e-6, before=0.0, target=0.0):
+    return f"--step={name}={path}:{start}:{end}:{before}:{target}"
 
 
-def fails(capsys, path, *steps, **options):
+def run(capsys, *steps, start_tol="1e-3"):
+    settling.main([*steps, "--tol=0.01", "--min-window=20e-6", "--drift-span=5e-6", f"--start-tol={start_tol}"])
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def fails(capsys, *steps, **options):
     with pytest.raises(SystemExit) as exit_info:
-        run(capsys, path, *steps, **options)
+        run(capsys, *steps, **options)
     out, err = capsys.readouterr()
     assert exit_info.value.code not in (0, None)
     assert out == "" and err
 
 
-def test_exponential_settles_at_tau_ln_ratio(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.2, 1e-6))
-    figures = run(capsys, tmp_path / "e.txt", "10e-6:40e-6")
-    assert float(figures["settle_step1_us"]) == pytest.approx(np.log(20), abs=0.005)
-    assert float(figures["settle_us"]) == pytest.approx(np.log(20), abs=0.005)
+def test_settles_at_tau_ln_ratio_around_the_new_point(tmp_path, capsys):
+    # From 1 mV to a point at 5 mV with a 200 mV excursion: 1 us x ln(20). Judged against 0 V, or
+    # with the error's sign swapped, it would read ln(40) or never settle.
+    write(tmp_path / "e.txt", TIME, response(1e-3, 5e-3, 0.2, 1e-6))
+    figures = run(capsys, step(tmp_path / "e.txt", before=1e-3, target=5e-3))
+    assert figures["settle_up_us"] == pytest.approx(np.log(20), abs=0.005)
+    assert figures["settle_us"] == pytest.approx(np.log(20), abs=0.005)
+    assert figures["start_error_up_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["end_error_up_mv"] == pytest.approx(0.2e3 * np.exp(-22), abs=1e-6)
 
 
-def test_negative_error_counts_by_magnitude(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, -0.2, 0.5e-6))
-    assert float(run(capsys, tmp_path / "e.txt", "10e-6:40e-6")["settle_us"]) == pytest.approx(0.5 * np.log(20), abs=0.005)
+def test_negative_excursion_counts_by_magnitude(tmp_path, capsys):
+    write(tmp_path / "e.txt", TIME, response(0, 0, -0.2, 0.5e-6))
+    assert run(capsys, step(tmp_path / "e.txt"))["settle_us"] == pytest.approx(0.5 * np.log(20), abs=0.005)
 
 
 def test_last_exit_from_band_counts_not_first_entry(tmp_path, capsys):
-    error = step_error(10e-6, 0.1, 0.5e-6) + np.where((TIME >= 14e-6) & (TIME <= 15e-6), 0.02, 0.0)
-    write(tmp_path / "e.txt", TIME, error)
-    assert float(run(capsys, tmp_path / "e.txt", "10e-6:40e-6")["settle_us"]) == pytest.approx(5.0, abs=0.02)
+    output = response(0, 0, 0.1, 0.5e-6) + np.where((TIME >= 14e-6) & (TIME <= 15e-6), 0.02, 0.0)
+    write(tmp_path / "e.txt", TIME, output)
+    assert run(capsys, step(tmp_path / "e.txt"))["settle_us"] == pytest.approx(5.0, abs=0.02)
 
 
-def test_each_step_uses_its_own_column_and_worst_is_reported(tmp_path, capsys):
-    slow, fast = step_error(10e-6, 0.2, 1e-6), step_error(35e-6, 0.2, 0.5e-6)
-    write(tmp_path / "slow_first.txt", TIME, slow, fast)
-    figures = run(capsys, tmp_path / "slow_first.txt", "10e-6:30e-6", "35e-6:60e-6")
-    assert float(figures["settle_step1_us"]) == pytest.approx(np.log(20), abs=0.005)
-    assert float(figures["settle_step2_us"]) == pytest.approx(0.5 * np.log(20), abs=0.005)
-    assert float(figures["settle_us"]) == pytest.approx(np.log(20), abs=0.005)
+def test_drift_is_the_rise_over_the_last_span_with_its_sign(tmp_path, capsys):
+    # A creep of +0.4 mV/us from the step: +2 mV over the last 5 us, and the end 8.8 mV above the point.
+    creep = np.where(TIME <= 10e-6, 0, 400 * (TIME - 10e-6))
+    write(tmp_path / "up.txt", TIME, creep)
+    figures = run(capsys, step(tmp_path / "up.txt"))
+    assert figures["drift_up_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["end_error_up_mv"] == pytest.approx(8.8, abs=1e-6)
+    assert figures["settle_up_us"] == 0
 
-    write(tmp_path / "fast_first.txt", TIME, fast, slow)
-    figures = run(capsys, tmp_path / "fast_first.txt", "35e-6:60e-6", "10e-6:30e-6")
-    assert float(figures["settle_step1_us"]) == pytest.approx(0.5 * np.log(20), abs=0.005)
-    assert float(figures["settle_us"]) == pytest.approx(np.log(20), abs=0.005)
+    write(tmp_path / "down.txt", TIME, -creep)
+    figures = run(capsys, step(tmp_path / "down.txt", name="down"))
+    assert figures["drift_down_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["end_error_down_mv"] == pytest.approx(-8.8, abs=1e-6)
+
+
+def test_start_error_is_the_distance_from_the_old_point(tmp_path, capsys):
+    write(tmp_path / "e.txt", TIME, response(3.3e-3, 3e-3, 0.1, 1e-6))
+    figures = run(capsys, step(tmp_path / "e.txt", before=3e-3, target=3e-3))
+    assert figures["start_error_up_mv"] == pytest.approx(0.3, abs=1e-6)
+    fails(capsys, step(tmp_path / "e.txt", before=3e-3, target=3e-3), start_tol="0.2e-3")
+
+
+def test_each_step_reads_its_own_file_and_the_worst_is_reported(tmp_path, capsys):
+    write(tmp_path / "slow.txt", TIME, response(0, 0, 0.2, 1e-6))
+    write(tmp_path / "fast.txt", TIME, response(0, 0, 0.2, 0.5e-6))
+    figures = run(capsys, step(tmp_path / "slow.txt", "up"), step(tmp_path / "fast.txt", "down"))
+    assert figures["settle_up_us"] == pytest.approx(np.log(20), abs=0.005)
+    assert figures["settle_down_us"] == pytest.approx(0.5 * np.log(20), abs=0.005)
+    assert figures["settle_us"] == pytest.approx(np.log(20), abs=0.005)
+
+    figures = run(capsys, step(tmp_path / "fast.txt", "up"), step(tmp_path / "slow.txt", "down"))
+    assert figures["settle_up_us"] == pytest.approx(0.5 * np.log(20), abs=0.005)
+    assert figures["settle_us"] == pytest.approx(np.log(20), abs=0.005)
 
 
 def test_error_inside_band_throughout_is_zero(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.005, 1e-6))
-    assert float(run(capsys, tmp_path / "e.txt", "10e-6:40e-6")["settle_us"]) == 0
+    write(tmp_path / "e.txt", TIME, response(0, 0, 0.005, 1e-6))
+    assert run(capsys, step(tmp_path / "e.txt"))["settle_us"] == 0
 
 
 def test_never_settled_fails(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.2, 20e-6))
-    fails(capsys, tmp_path / "e.txt", "10e-6:40e-6")
+    write(tmp_path / "e.txt", TIME, response(0, 0, 0.2, 20e-6))
+    fails(capsys, step(tmp_path / "e.txt"))
 
 
-def test_short_window_fails(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.2, 1e-6))
-    fails(capsys, tmp_path / "e.txt", "10e-6:25e-6")
+@pytest.mark.parametrize("start, end", [(10e-6, 25e-6), (25e-6, 45e-6), (0, 22e-6)])
+def test_window_short_or_outside_the_data_fails(tmp_path, capsys, start, end):
+    write(tmp_path / "e.txt", TIME, response(0, 0, 0.2, 1e-6))
+    fails(capsys, step(tmp_path / "e.txt", start=start, end=end))
 
 
-def test_window_past_data_fails(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(50e-6, 0.2, 1e-6))
-    fails(capsys, tmp_path / "e.txt", "50e-6:70e-6")
-
-
-def test_step_count_must_match_columns(tmp_path, capsys):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.2, 1e-6), step_error(35e-6, 0.2, 1e-6))
-    fails(capsys, tmp_path / "e.txt", "10e-6:30e-6")
+def test_two_vectors_or_two_steps_of_one_name_fail(tmp_path, capsys):
+    write(tmp_path / "two.txt", TIME, response(0, 0, 0.2, 1e-6), response(0, 0, 0.2, 1e-6))
+    fails(capsys, step(tmp_path / "two.txt"))
+    write(tmp_path / "one.txt", TIME, response(0, 0, 0.2, 1e-6))
+    fails(capsys, step(tmp_path / "one.txt"), step(tmp_path / "one.txt"))
 
 
 @pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_error_text.txt", "absent.txt"])
 def test_bad_file_fails(capsys, name):
-    fails(capsys, CASES / name, "0:20e-6")
+    fails(capsys, step(CASES / name, start=1e-6, end=21e-6))
+
+
+@pytest.mark.parametrize("text", ["up=file.txt:10e-6:32e-6:0", "up=file.txt:10e-6:32e-6:0:x", "file.txt:1:2:3:4",
+                                  "up=file.txt:10e-6:32e-6:0:nan"])
+def test_garbled_step_fails(capsys, text):
+    with pytest.raises(SystemExit) as exit_info:
+        run(capsys, f"--step={text}")
+    assert exit_info.value.code not in (0, None)
 
 
 def test_command_line_exit_status(tmp_path):
-    write(tmp_path / "e.txt", TIME, step_error(10e-6, 0.2, 20e-6))
-    run = subprocess.run([sys.executable, "-m", "lulvga.settling", tmp_path / "e.txt", "--tol", "0.01",
-                          "--min-window", "20e-6", "--step", "10e-6:40e-6"],
-                         cwd=CASES.parents[1], capture_output=True, text=True)
-    assert run.returncode != 0 and run.stdout == "" and "step 1" in run.stderr
+    write(tmp_path / "e.txt", TIME, response(0, 0, 0.2, 20e-6))
+    done = subprocess.run([sys.executable, "-m", "lulvga.settling", step(tmp_path / "e.txt"), "--tol=0.01",
+                           "--min-window=20e-6", "--drift-span=5e-6", "--start-tol=1e-3"],
+                          cwd=CASES.parents[1], capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == "" and "step up" in done.stderr
+
+
+def test_bench_reads_one_printed_value():
+    log = "Warning: something\noutput = 5.7078517062e-03\n"
+    assert settling_bench.printed(log, "output", "op") == pytest.approx(5.7078517062e-3)
+    for broken in ("output = failed\n", "", log + log):
+        with pytest.raises((RuntimeError, ValueError)):
+            settling_bench.printed(broken, "output", "op")
+
+
+def test_bench_netlist_links_the_sequencer_and_keeps_the_channel_first():
+    text = settling_bench.netlist_text("sequencer.vvp")
+    assert 'sim_args=["./sequencer.vvp"]' in text and "lulvga_sequencer_cosim.spice" not in text
+    depth, instances = 0, []
+    for line in text.lower().split("\n"):
+        depth += line.startswith(".subckt") - line.startswith(".ends")
+        if depth == 0 and line.startswith("x"):
+            instances.append(line.split()[0])
+    assert instances[0] == "xchannel"
