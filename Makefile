@@ -8,7 +8,8 @@ SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup
 
-.PHONY: all setup rtl switch-levels probe-cells levels test signoff clean $(BENCHES)
+.PHONY: all setup rtl switch-levels probe-cells levels settling-offsets settling-long-window test signoff clean \
+        $(BENCHES)
 
 all: rtl
 
@@ -51,6 +52,23 @@ levels: setup rtl
 	  $(SIGNOFF) sim signoff/lulvga.toml levels --corner $$corner --samples 0 || exit 1; \
 	  grep ' = ' build/signoff/lulvga.sim.levels/spec/levels/$$corner/run.log || exit 1; \
 	done
+
+# recorded settling runs at typical, not in CI: input offsets of 0 and 5 mV, and a low-gain
+# window ten times longer (FAST_CYCLES 40) from a copy of the wrapper in its own build folder
+LONG_WINDOW = build/rtl_long_window
+
+settling-offsets: setup rtl
+	$(SIGNOFF) sim signoff/lulvga.toml settling_offset0 settling_offset5 --corner typical -j 2
+
+$(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
+	mkdir -p $(@D)
+	sed 's/lulvga_sequencer sequencer (/lulvga_sequencer #(.FAST_CYCLES(40)) sequencer (/' \
+	  rtl/lulvga_sequencer_cosim.sv > $(@D)/lulvga_sequencer_cosim.sv
+	grep -q 'FAST_CYCLES(40)' $(@D)/lulvga_sequencer_cosim.sv
+	$(IVERILOG) -g2012 -Wall -o $@ $(@D)/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
+
+settling-long-window: setup rtl $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
+	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical
 
 # one bench at one corner: make settling CORNER=slow_cold
 $(BENCHES): setup rtl

@@ -57,13 +57,130 @@ Values moved from the plan
 Settling
 --------
 
-The whole run of 2026-12-22 (schematic) gives 3.19 us at typical, 6.92 us at slow_cold and
-1.24 us at fast_hot for the worse of the step from code 5 to 35 and back, with 20 mV of input
-offset. Over five mismatch samples at typical the worst is 13.1 us (sample 3), so the
-settling_mismatch row is missed and pending. In that sample the output creeps to +12 mV in
-tracking after the restore window ends at 16 us, and it stays outside the 10 mV band until
-23 us. The reference channel creeps by 0.8 to 6.7 mV over
-the run, and before the step back the channel sits up to 9.5 mV from it.
+The settling bench steps the code from 5 to 35 and back with 20 mV of input offset through
+1 kohm per side, with the sequencer in d_cosim driving the switches through kit buffers. It
+is a command bench (lulvga/settling_bench.py) that runs ngspice four times on one netlist
+for each corner or mismatch sample: an operating point at each code, then one transient per
+step. Each transient starts from the operating point of its first code, holds the switches
+there from static levels until the sequencer has finished its reset sequence, steps the code
+at 10.025 us and runs 22 us past the step. Each step is judged against the operating point
+of the same netlist at its new code, and the bench prints beside settle_us the end error,
+the drift over the last 5 us of each judged window (drift_up_mv, drift_down_mv) and the
+start error, the distance from the first code's operating point just before the step. The
+channel is the netlist's first instance and every run uses the same netlist, so a mismatch
+sample draws the same devices in each run: in sample 1 the step back starts at the
+operating-point run's X and Y of both loops to all eight digits that the transient writes,
+and no start error exceeds 0.1 uV. Where ngspice's operating point falls back to its transient op ('Transient
+op started' in the run's log), the bench settles the loops in a transient of their own
+instead, 10 us with the sense resistors bypassed and then 100 us of tracking, four of its
+25 us time constants, prints the drift over its last 5 us (hold_drift_code5_mv,
+hold_drift_code35_mv), and starts both steps after the same 110 us.
+
+From ``signoff sim signoff/lulvga.toml settling`` of 2026-12-23 on the schematic, at typical
+with its five mismatch samples and at fast_hot (figures in us and mV):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Run
+     - settle up
+     - settle down
+     - drift up
+     - drift down
+     - end error up
+     - end error down
+   * - typical
+     - 3.77
+     - 1.47
+     - 0.00
+     - 0.04
+     - -2.24
+     - 1.01
+   * - sample 1
+     - 3.97
+     - 1.45
+     - 0.23
+     - 0.01
+     - -2.66
+     - 1.17
+   * - sample 2
+     - 1.53
+     - 0.90
+     - 0.20
+     - -0.02
+     - -3.68
+     - 0.99
+   * - sample 3
+     - 3.78
+     - 1.55
+     - 0.26
+     - 0.05
+     - -2.79
+     - 1.04
+   * - sample 4
+     - 1.34
+     - 1.77
+     - -0.17
+     - 0.07
+     - -0.73
+     - 0.91
+   * - sample 5
+     - 3.26
+     - 1.79
+     - 0.07
+     - 0.08
+     - -1.56
+     - 1.04
+   * - fast_hot
+     - 2.22
+     - 0.83
+     - -0.18
+     - -0.01
+     - -0.20
+     - 0.14
+
+settling_typical and settling_mismatch are met with at least 6 us to spare. The typical run
+with its samples took 11.5 minutes with two runs at a time, and one corner about 4 minutes.
+
+**Why the end points differ from the operating point.** The restore window ends before the
+fine stage's restore has finished. After the up step the fine stage's X enters the restore at
+about 17 mV, beyond its Miller amplifier's range, so the Miller outputs run to the rails for
+the first 2 us. In both steps the restore then decays with a time constant of 1.1 to 1.7 us
+at code 35 and 1.8 to 2.4 us at code 5 (fitted to the fine stage's Y from 13.5 to 16.2 us,
+typical and the five samples), against the 0.6 us of the plan. At the end of the 6 us window
+the fine stage's Y is still 8 to 52 mV from its operating point, and the output 0.6 to 2.5 mV
+below it after the up step and 0.7 to 0.9 mV above it after the step back. When the bypass
+opens, the current that C1 still draws has to pass the 1 Mohm sense resistors, so X steps
+with the residue (64 to 283 uV in the fine stage, with the residue's sign). The coarse
+stage's X, which carries little residue, steps by -29 to +80 uV, the bypass switches'
+charge. From there the fine stage
+tracks with its time constant of about 25 us, so 16 us later, at the end of the judged
+window, its X is still 69 to 414 uV from its operating point and the output 0.7 to 3.7 mV
+from it. The coarse stage at code 35 has its Miller outputs at the rails (X of 10.6 to 18.9
+mV over the samples), so it is a plain RC loop with a corner near 570 kHz: it recovers from
+its kick within about 2 us, overshoots, and then creeps back as its clipped Miller output
+stage recovers. That creep is the drift of -0.18 mV at fast_hot, where the fine stage had
+finished its restore. The gain switches act before the restore begins, so their charge is
+restored with the rest.
+
+The same clipping means that the up step with 20 mV of input offset never exercises the
+coarse stage's tracking mode; only the step back to code 5, where the coarse stage's X is
+0.8 to 1.4 mV and its Y 29 to 125 mV, does.
+
+**Recorded runs** (typical, schematic, 2026-12-23, not in CI). ``make settling-offsets`` runs
+the bench with 0 and 5 mV of input offset. With 0 mV the two halves of the channel are equal,
+so every figure is exactly zero, and a mismatch sample would be needed to see anything. With
+5 mV settle_us is 1.29 us (0.31 us for the step back), end errors -1.44 and 0.34 mV, drifts
+-0.01 and 0.00 mV. ``make settling-long-window`` builds the sequencer with a low-gain window of
+40 cycles (2 us) in place of 4 into its own build folder and steps at 12.025 us: settle_us
+rises from 3.77 to 5.64 us (1.47 to 2.60 us for the step back), with end errors of -2.42 and
+0.70 mV. In the longer window the output stays near -0.66 V for the whole 2 us after the step
+back and takes 2 us to cross zero after the up step: after a 30 dB step with 20 mV of offset
+the output and the Gm pair are saturated and the loop only slews (the coarse stage's X falls
+by 40 to 80 mV/us in the step back), and whatever the loop gains at low Miller gain is lost
+at the restore. The window only delays the restore, which
+is why it stays at 200 ns.
 
 Design failures
 ---------------
@@ -101,20 +218,25 @@ degrees.
 
 **d_cosim allows one analysis per ngspice process.** An operating point or a reset before the
 transient left the co-simulator with mismatched input counts, and at an operating point its
-outputs are zero. The settling bench is therefore one transient. It holds the switches at the
-first code from static levels until 8 us, hands them to the sequencer, holds them at the
-second code with the sense resistors bypassed to converge before the step back, and hands them
-back.
+outputs are zero. The settling bench was therefore first one transient that held the
+switches at the first code from static levels until 8 us, handed them to the sequencer, held
+them at the second code with the sense resistors bypassed before the step back, and handed
+them back. It now runs ngspice once for each analysis on the same netlist (see Settling).
 
 **The settling reference wandered.** The second code's operating point was first read from the
-channel itself after the restore hold, and it still moved 3 to 5 mV in 2 us. A second channel,
-held at the second code from static levels for the whole run, now gives that operating point.
+channel itself after the restore hold, and it still moved 3 to 5 mV in 2 us. A second channel
+held at the second code then gave that point, but it was no operating point either: it had
+settled only through a restore hold and a few microseconds of tracking, and under mismatch it
+drew its own devices, so it was another die (in the whole run of 2026-12-22 the step back
+started 0.4 to 9.5 mV from it over five samples). Each step is now judged against the
+operating point of the same netlist and sample at the new code, from a run of its own.
 
 **Settling at slow_cold started 280 mV away from its operating point.** With a held reference
 channel beside it, the run's operating point at slow_cold failed in the same way, and both
-channels started from the fallback's unsettled state. The run now starts with no input offset,
-where the operating point converges, brings the 20 mV offset in over 1 us with the sense
-resistors bypassed, and releases the loops to tracking at 6 us, before the handover at 8 us.
+channels started from the fallback's unsettled state. The run then started with no input
+offset, where the operating point converges, and brought the 20 mV offset in with the sense
+resistors bypassed. It now settles the loops in a transient of its own wherever the operating
+point falls back (see Settling).
 
 **Settling stopped at slow_cold as the restore hold began.** The bench's selector closed the
 bypass with a zero-time edge, and ngspice stopped with 'timestep too small' in the coarse

@@ -21,7 +21,7 @@ ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted
 FALLBACK = "Transient op started"
 
 STEP_TIME = 10.025e-6
-HANDOVER = 8e-6
+HANDOVER_LEAD = 2.025e-6
 SAMPLE = 20e-9
 
 # Loop settling where the operating point fails: restore, then tracking for four of its 25 us
@@ -94,8 +94,8 @@ def operating_point(folder, code, offset, vvp):
     name = f"hold_code{code}"
     parameters.update(presettle=PRESETTLE, handover=stop + 1e-6, step=stop + 1e-6)
     control = ["save outp outn", f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}", OUTPUT,
-               f"meas tran settled find output at={stop:g}", f"meas tran earlier find output at={stop - DRIFT_SPAN:g}",
-               "let drift = settled - earlier", "print settled", "print drift"]
+               f"meas tran at_end find output at={stop:g}", f"meas tran at_drift find output at={stop - DRIFT_SPAN:g}",
+               "let settled = at_end", "let drift = at_end - at_drift", "print settled", "print drift"]
     text = simulate(folder, name, parameters, control, vvp)
     return printed(text, "settled", name), printed(text, "drift", name)
 
@@ -104,7 +104,7 @@ def step_run(folder, name, first, second, offset, start, window, presettle, vvp)
     """Transient from the operating point at first, stepping to second at start; the output in name.dat.
     Returns whether its operating point fell back to ngspice's transient op."""
     stop = start + window + 0.1e-6
-    parameters = dict(first=first, second=second, step=start, handover=start - (STEP_TIME - HANDOVER),
+    parameters = dict(first=first, second=second, step=start, handover=start - HANDOVER_LEAD,
                       presettle=presettle, offset=offset)
     nodes = [f"v({loop}.{node})" for loop in LOOPS for node in ("xp", "xn", "yp", "yn")]
     control = ["save outp outn " + " ".join(nodes), f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}",
@@ -123,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--offset", type=float, default=20e-3, help="differential input offset in V")
     parser.add_argument("--window", type=float, default=22e-6, help="judged time after each step in s")
     parser.add_argument("--tol", type=float, default=10e-3, help="error band in V")
+    parser.add_argument("--step-time", type=float, default=STEP_TIME,
+                        help="time of each step in s; the sequencer must finish its reset sequence 2 us before")
     parser.add_argument("--sequencer", default="build/rtl/lulvga_sequencer_cosim.vvp", help="compiled sequencer")
     args = parser.parse_args(argv)
 
@@ -141,7 +143,7 @@ def main(argv=None):
             points[code], drifts[code] = operating_point(folder, code, args.offset, link.name)
         # where an operating point failed, both steps start after the loop-settling transient
         fallback = any(drift is not None for drift in drifts.values())
-        start = STEP_TIME + (PRESETTLE + TRACKING) * fallback
+        start = args.step_time + (PRESETTLE + TRACKING) * fallback
         steps = []
         for name, first, second in (("up", args.first, args.second), ("down", args.second, args.first)):
             if step_run(folder, name, first, second, args.offset, start, args.window,
