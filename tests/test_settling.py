@@ -152,3 +152,20 @@ def test_bench_netlist_links_the_sequencer_and_keeps_the_channel_first():
         if depth == 0 and line.startswith("x"):
             instances.append(line.split()[0])
     assert instances[0] == "xchannel"
+
+
+def test_bench_settles_the_loops_where_the_operating_point_falls_back(monkeypatch, tmp_path):
+    runs = []
+
+    def simulate(folder, name, parameters, control, vvp):
+        runs.append((name, parameters))
+        if name.startswith("op_"):
+            return "Note: Transient op started\noutput = 0.5\n" if parameters["first"] == 35 else "output = 1.5e-3\n"
+        return "settled = 6.25e-3\ndrift = -2e-6\n"
+
+    monkeypatch.setattr(settling_bench, "simulate", simulate)
+    assert settling_bench.operating_point(tmp_path, 5, 20e-3, "s.vvp") == (1.5e-3, None)
+    assert settling_bench.operating_point(tmp_path, 35, 20e-3, "s.vvp") == (6.25e-3, -2e-6)
+    assert [name for name, _ in runs] == ["op_code5", "op_code35", "hold_code35"]
+    hold = runs[-1][1]
+    assert hold["presettle"] == settling_bench.PRESETTLE and hold["step"] > settling_bench.PRESETTLE + settling_bench.TRACKING
