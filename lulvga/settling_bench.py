@@ -7,7 +7,9 @@ import re
 import subprocess
 import sys
 
-from lulvga import settling
+import numpy as np
+
+from lulvga import settling, wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "settling.sp"
@@ -24,8 +26,8 @@ STEP_TIME = 10.025e-6
 HANDOVER_LEAD = 2.025e-6
 SAMPLE = 20e-9
 
-# Loop settling where the operating point fails: restore, then tracking for four of its 25 us
-# time constants, so the bypass switch's charge kick has died down
+# Loop settling before each step where the operating point fails: restore, then tracking for
+# four of its 25 us time constants, so the bypass switches' kick has died down
 PRESETTLE = 10e-6
 TRACKING = 100e-6
 DRIFT_SPAN = 5e-6
@@ -80,24 +82,22 @@ def printed(text, name, run):
 
 
 def operating_point(folder, code, offset, vvp):
-    """The output at code in volts, from ngspice's operating point or, where that falls back to its
-    transient op, from the end of a loop-settling transient. Also the drift over that transient's
-    last DRIFT_SPAN (None after a plain operating point)."""
+    """The output at code in volts from ngspice's operating point, and whether that fell back to
+    its transient op, which leaves the loops unsettled."""
     parameters = dict(first=code, second=code, step=1, handover=1, presettle=0, offset=offset)
     name = f"op_code{code}"
     loops = [f"print v({loop}.{node}p) - v({loop}.{node}n)" for loop in LOOPS for node in "xy"]
     text = simulate(folder, name, parameters, ["op", OUTPUT, "print output", *loops], vvp)
-    if FALLBACK not in text:
-        return printed(text, "output", name), None
+    return printed(text, "output", name), FALLBACK in text
 
-    stop = PRESETTLE + TRACKING
-    name = f"hold_code{code}"
-    parameters.update(presettle=PRESETTLE, handover=stop + 1e-6, step=stop + 1e-6)
-    control = ["save outp outn", f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}", OUTPUT,
-               f"meas tran at_end find output at={stop:g}", f"meas tran at_drift find output at={stop - DRIFT_SPAN:g}",
-               "let settled = at_end", "let drift = at_end - at_drift", "print settled", "print drift"]
-    text = simulate(folder, name, parameters, control, vvp)
-    return printed(text, "settled", name), printed(text, "drift", name)
+
+def settled_before(path, start):
+    """The output of a step run just before its step, and its drift over the DRIFT_SPAN before."""
+    time, values = wrdata.read(path)
+    if values.shape[1] != 1 or not time[0] <= start - DRIFT_SPAN < start <= time[-1]:
+        raise ValueError(f"{path} does not hold one output vector over the {DRIFT_SPAN:g} s before {start:g} s")
+    output = values[:, 0]
+    return np.interp(start, time, output), np.interp(start, time, output) - np.interp(start - DRIFT_SPAN, time, output)
 
 
 def step_run(folder, name, first, second, offset, start, window, presettle, vvp):
@@ -138,27 +138,32 @@ def main(argv=None):
     link.symlink_to(sequencer)
 
     try:
-        points, drifts = {}, {}
+        points, fell_back = {}, {}
         for code in (args.first, args.second):
-            points[code], drifts[code] = operating_point(folder, code, args.offset, link.name)
-        # where an operating point failed, both steps start after the loop-settling transient
-        fallback = any(drift is not None for drift in drifts.values())
+            points[code], fell_back[code] = operating_point(folder, code, args.offset, link.name)
+
+        # Where an operating point fell back, each step run settles the loops at its first code
+        # before the step, and the other step run's value before its step is the target.
+        fallback = any(fell_back.values())
         start = args.step_time + (PRESETTLE + TRACKING) * fallback
-        steps = []
-        for name, first, second in (("up", args.first, args.second), ("down", args.second, args.first)):
+        runs = (("up", args.first, args.second), ("down", args.second, args.first))
+        drifts = {}
+        for name, first, second in runs:
             if step_run(folder, name, first, second, args.offset, start, args.window,
                         PRESETTLE * fallback, link.name) and not fallback:
                 raise RuntimeError(f"the operating point of run {name} fell back to ngspice's transient op, "
                                    "though the operating-point run converged")
-            steps.append(f"--step={name}={folder / name}.dat:{start!r}:{start + args.window!r}:"
-                         f"{points[first]!r}:{points[second]!r}")
-    except RuntimeError as problem:
+            if fallback:
+                points[first], drifts[first] = settled_before(folder / f"{name}.dat", start)
+        steps = [f"--step={name}={folder / name}.dat:{start!r}:{start + args.window!r}:{points[first]!r}:{points[second]!r}"
+                 for name, first, second in runs]
+    except (RuntimeError, OSError, ValueError) as problem:
         print(f"settling: {problem}", file=sys.stderr)
         sys.exit(1)
 
     for code in (args.first, args.second):
         print(f"op_code{code}_mv = {points[code] * 1e3:.4f}")
-        if drifts[code] is not None:
+        if code in drifts:
             print(f"hold_drift_code{code}_mv = {drifts[code] * 1e3:.4f}")
     settling.main([*steps, f"--tol={args.tol!r}", "--min-window=20e-6", f"--drift-span={DRIFT_SPAN!r}",
                    "--start-tol=1e-3"])

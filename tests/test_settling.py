@@ -154,18 +154,20 @@ def test_bench_netlist_links_the_sequencer_and_keeps_the_channel_first():
     assert instances[0] == "xchannel"
 
 
-def test_bench_settles_the_loops_where_the_operating_point_falls_back(monkeypatch, tmp_path):
-    runs = []
-
+def test_bench_flags_an_operating_point_from_the_transient_fallback(monkeypatch, tmp_path):
     def simulate(folder, name, parameters, control, vvp):
-        runs.append((name, parameters))
-        if name.startswith("op_"):
-            return "Note: Transient op started\noutput = 0.5\n" if parameters["first"] == 35 else "output = 1.5e-3\n"
-        return "settled = 6.25e-3\ndrift = -2e-6\n"
+        return "Note: Transient op started\noutput = 0.5\n" if parameters["first"] == 35 else "output = 1.5e-3\n"
 
     monkeypatch.setattr(settling_bench, "simulate", simulate)
-    assert settling_bench.operating_point(tmp_path, 5, 20e-3, "s.vvp") == (1.5e-3, None)
-    assert settling_bench.operating_point(tmp_path, 35, 20e-3, "s.vvp") == (6.25e-3, -2e-6)
-    assert [name for name, _ in runs] == ["op_code5", "op_code35", "hold_code35"]
-    hold = runs[-1][1]
-    assert hold["presettle"] == settling_bench.PRESETTLE and hold["step"] > settling_bench.PRESETTLE + settling_bench.TRACKING
+    assert settling_bench.operating_point(tmp_path, 5, 20e-3, "s.vvp") == (1.5e-3, False)
+    assert settling_bench.operating_point(tmp_path, 35, 20e-3, "s.vvp") == (0.5, True)
+
+
+def test_bench_reads_the_settled_value_and_drift_before_a_step(tmp_path):
+    # creeping up by 0.1 mV/us to 3 mV at the step, then a step that must not count
+    output = np.where(TIME <= 20e-6, 3e-3 - 100 * (20e-6 - TIME), 0.3)
+    write(tmp_path / "e.txt", TIME, output)
+    value, drift = settling_bench.settled_before(tmp_path / "e.txt", 20e-6)
+    assert value == pytest.approx(3e-3, abs=1e-9) and drift == pytest.approx(0.5e-3, abs=1e-9)
+    with pytest.raises(ValueError):
+        settling_bench.settled_before(tmp_path / "e.txt", 3e-6)
