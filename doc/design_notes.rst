@@ -71,10 +71,11 @@ channel is the netlist's first instance and every run uses the same netlist, so 
 sample draws the same devices in each run: in sample 1 the step back starts at the
 operating-point run's X and Y of both loops to all eight digits that the transient writes,
 and no start error exceeds 0.1 uV. Where ngspice's operating point falls back to its transient op ('Transient
-op started' in the run's log), the bench settles the loops in a transient of their own
-instead, 10 us with the sense resistors bypassed and then 100 us of tracking, four of its
-25 us time constants, prints the drift over its last 5 us (hold_drift_code5_mv,
-hold_drift_code35_mv), and starts both steps after the same 110 us.
+op started' in the run's log), each step run first settles the loops at its first code, 10 us
+with the sense resistors bypassed and then 100 us of tracking, four of its 25 us time
+constants. Its output just before the step then stands for that code's operating point and
+the other step's target, and the bench prints its drift over the 5 us before the step
+(hold_drift_code5_mv, hold_drift_code35_mv).
 
 From ``signoff sim signoff/lulvga.toml settling`` of 2026-12-23 on the schematic, at typical
 with its five mismatch samples and at fast_hot (figures in us and mV):
