@@ -24,8 +24,4 @@ XMsource out plow vdd vdd sg13_lv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u
 XRzero first zero vss rppd w=1u l=11u
 XCc zero out cap_cmim w=60u l=60u
 
-* wire loads, estimated from a compact placement
-XCw1 first vss cparasitic c=10f
-XCw2 out vss cparasitic c=20f
-XCw3 tail vss cparasitic c=10f
 .ends miller_amp

@@ -104,15 +104,4 @@ XMretn foldn nlow vss vss sg13_lv_nmos w=277.2u l=2u ng=21 as=54.65p ad=54.65p p
 XMcgp corep cgate foldp vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMcgn coren cgate foldn vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* wire loads, estimated from a compact placement around the capacitors
-XCwxp xp vss cparasitic c=40f
-XCwxn xn vss cparasitic c=40f
-XCwyp yp vss cparasitic c=60f
-XCwyn yn vss cparasitic c=60f
-XCwip invp vss cparasitic c=20f
-XCwin invn vss cparasitic c=20f
-XCwfp foldp vss cparasitic c=20f
-XCwfn foldn vss cparasitic c=20f
-XCwcp corep vss cparasitic c=20f
-XCwcn coren vss cparasitic c=20f
 .ends offset_loop
