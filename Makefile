@@ -2,13 +2,14 @@ CORNER ?= typical
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 SIGNOFF = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup
 
-.PHONY: all setup rtl switch-levels probe-cells levels test signoff clean $(BENCHES)
+.PHONY: all setup rtl switch-levels probe-cells layout levels test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -45,6 +46,13 @@ probe-cells: benches/probe_cells.spice
 benches/probe_cells.spice: scripts/probe_cells.py cells/offset_loop.spice
 	python3 scripts/probe_cells.py --output $@
 
+# drawn offset loop
+layout: build/gds/offset_loop.gds
+
+build/gds/offset_loop.gds: scripts/layout_offset_loop.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/layout_offset_loop.py --output $@
+
 # operating points against the level plan, at typical and slow_cold
 levels: setup rtl
 	for corner in typical slow_cold; do \
@@ -59,8 +67,9 @@ $(BENCHES): setup rtl
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	$(SIGNOFF) run signoff/lulvga.toml
+	$(SIGNOFF) run signoff/offset_loop.toml
 
 clean:
 	rm -rf build

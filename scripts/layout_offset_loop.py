@@ -1,0 +1,530 @@
+"""Draw offset_loop from the kit's device PCells."""
+import argparse
+import os
+import pathlib
+import sys
+
+KIT = pathlib.Path(os.environ["KLAYOUT_PATH"])
+sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import pya  # noqa: E402,F401  the PCell library imports it
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import klayout.db as db  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+}
+LABEL = 25
+PIN = 2
+
+PORTS = ["vdd", "vss", "outp", "outn", "corep", "coren", "nbias", "pbias", "miller_low", "loop_bypass"]
+SUPPLIES = {"vdd", "vss"}
+
+# rule figures, um
+VIA = 0.19
+HALF_VIA = 0.095
+ENDCAP = 0.145
+STUB = 0.2
+DEVICE_GAP = 0.6
+TRACK_GAP = 0.3
+ROW_CLEARANCE = 0.4
+WELL_GAP = 5.0
+WELL_MARGIN = 1.5
+CHANNEL_MIN = 3.0
+TAP_REACH = 30.0
+
+
+def grid(value):
+    """Snap um to the 5 nm grid, in dbu."""
+    return int(round(value / 0.005)) * 5
+
+
+def um(text):
+    return f"{text:g}u"
+
+
+class Item:
+    """One placed device: its PCell instance, own shapes and pins, all relative to its origin."""
+
+    def __init__(self, cell, shapes, pins, well=None, transform=None):
+        self.cell, self.shapes, self.pins, self.well = cell, shapes, pins, well
+        self.transform = transform or db.Trans()
+        box = self.transform * cell.bbox() if cell else db.Box()
+        for _, shape in shapes:
+            box += shape
+        self.box = box
+        self.x = self.y = 0
+
+    @property
+    def width(self):
+        return self.box.width() * 0.001
+
+
+class Pin:
+    def __init__(self, net, x, y, kind, up):
+        self.net, self.x, self.y, self.kind, self.up = net, x, y, kind, up
+
+
+class Drawer:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("offset_loop")
+        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.cells = {}
+
+    # geometry helpers
+    def rect(self, layer, x0, y0, x1, y1):
+        return (layer, db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+            if cell is None:
+                raise SystemExit(f"layout_offset_loop: no PCell {name} in SG13_dev")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def shapes_of(self, cell, layer):
+        index = self.layout.layer(*LAYERS[layer])
+        boxes = {found.shape().bbox().transformed(found.trans()) for found in cell.begin_shapes_rec(index).each()
+                 if not found.shape().is_text()}
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    # devices
+    def mos(self, kind, w, l, ng, d, g, s, well=None):
+        cell = self.pcell(kind, w=um(w), l=um(l), ng=ng)
+        stripes = [box for box in self.shapes_of(cell, "Metal1") if box.height() > 0]
+        stripes = sorted({(box.left, box.right, box.bottom, box.top) for box in stripes})
+        fingers = sorted({(box.left, box.right, box.top) for box in self.shapes_of(cell, "GatPoly")})
+        activ_top = max(top for _, _, _, top in stripes) * 0.001
+        shapes, pins = [], []
+
+        # gate bar over the finger ends, contacted on every finger
+        centres = [(f[0] + f[1]) / 2 * 0.001 for f in fingers]
+        middle = (centres[0] + centres[-1]) / 2
+        bar = activ_top + 0.30
+        poly_left = min(fingers[0][0] * 0.001, centres[0] - 0.25, middle - 0.3)
+        poly_right = max(fingers[-1][1] * 0.001, centres[-1] + 0.25, middle + 0.3)
+        shapes.append(self.rect("GatPoly", poly_left, activ_top + 0.10, poly_right, activ_top + 0.50))
+        for centre in centres:
+            shapes.append(self.rect("Cont", centre - 0.08, bar - 0.08, centre + 0.08, bar + 0.08))
+        shapes.append(self.rect("Metal1", min(centres[0] - 0.13, middle - 0.21), bar - 0.11,
+                                max(centres[-1] + 0.13, middle + 0.21), bar + 0.11))
+        pins.append(Pin(g, middle, bar, "gate", True))
+
+        # source and drain stripes
+        for index, (x0, x1, y0, _) in enumerate(stripes):
+            centre = (x0 + x1) / 2 * 0.001
+            pins.append(Pin(s if index % 2 == 0 else d, centre, y0 * 0.001 + 0.15, "stripe", False))
+        item = Item(cell, shapes, pins, well)
+        self.pin_shapes(item)
+        return item
+
+    def resistor(self, kind, w, l, bottom, top, turned=False):
+        cell = self.pcell(kind, w=um(w), l=um(l))
+        heads = sorted(self.shapes_of(cell, "Metal1"), key=lambda box: box.bottom)
+        heads = [heads[0], heads[-1]]
+        transform = db.Trans(db.Trans.R90) if turned else db.Trans()
+        pins = []
+        for box, net, up in zip(heads, (bottom, top), (False, True)):
+            centre = transform * box.center()
+            pins.append(Pin(net, centre.x * 0.001, centre.y * 0.001, "side" if turned else "head", up and not turned))
+        item = Item(cell, [], pins, transform=transform)
+        self.pin_shapes(item)
+        return item
+
+    def tap(self, kind, net, height=1.0):
+        # a tap as tall as its row, so that latch-up distances are horizontal only
+        cell = self.pcell(kind, w="1u", l=um(max(1.0, round(height, 1))))
+        item = Item(cell, [], [Pin(net, 0.5, 0.5, "tap", False)], well=net if kind == "ntap1" else None)
+        self.pin_shapes(item)
+        return item
+
+    def capacitor(self, side, top, bottom):
+        cell = self.pcell("cmim", w=um(side), l=um(side))
+        centre = side / 2
+        shapes = [
+            # top plate out through TopMetal1 to a Metal5 landing
+            self.rect("TopMetal1", centre - 1.0, side - 1.0, centre + 1.0, side + 2.0),
+            self.rect("Metal5", centre - 0.4, side + 1.0, centre + 0.4, side + 2.4),
+            self.rect("TopVia1", centre - 0.21, side + 1.10, centre + 0.21, side + 1.52),
+            # bottom plate tab
+            self.rect("Metal5", centre - 0.4, -1.4, centre + 0.4, -0.5),
+        ]
+        pins = [Pin(top, centre, side + 2.15, "plate", True), Pin(bottom, centre, -1.0, "plate", False)]
+        item = Item(cell, shapes, pins)
+        self.pin_shapes(item)
+        return item
+
+    def pin_shapes(self, item):
+        """Via stacks from each pin up to Metal3, with pads that meet the minimum areas."""
+        for pin in item.pins:
+            x, y = pin.x, pin.y
+            if pin.kind == "plate":
+                item.shapes += [self.rect("Via4", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
+                                self.rect("Metal4", x - 0.19, y - 0.19, x + 0.19, y + 0.19),
+                                self.rect("Via3", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)]
+            else:
+                item.shapes += [self.rect("Via1", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
+                                self.rect("Via2", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)]
+                if pin.kind == "stripe":
+                    item.shapes += [self.rect("Metal1", x - 0.105, y - ENDCAP, x + 0.105, y + ENDCAP),
+                                    self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP)]
+                elif pin.kind in ("gate", "head"):
+                    item.shapes.append(self.rect("Metal2", x - 0.37, y - 0.1, x + 0.37, y + 0.1))
+                elif pin.kind == "side":
+                    item.shapes.append(self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP))
+                else:
+                    item.shapes.append(self.rect("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19))
+            item.shapes.append(self.rect("Metal3", x - 0.1, y - ENDCAP, x + 0.1, y + ENDCAP))
+            item.box = item.box + item.shapes[-1][1]
+        for _, shape in item.shapes:
+            item.box += shape
+
+    # placing
+    def place(self, item, x, y):
+        """Put the item with its box's lower left corner at (x, y), in um."""
+        dx, dy = grid(x) - item.box.left, grid(y) - item.box.bottom
+        move = db.Trans(dx, dy)
+        if item.cell:
+            self.top.insert(db.CellInstArray(item.cell.cell_index(), move * item.transform))
+        for layer, shape in item.shapes:
+            self.top.shapes(self.layers[layer]).insert(shape.moved(dx, dy))
+        item.x, item.y = dx * 0.001, dy * 0.001
+        item.placed = item.box.moved(dx, dy)
+        for pin in item.pins:
+            pin.x, pin.y = pin.x + item.x, pin.y + item.y
+
+    def box(self, layer, x0, y0, x1, y1):
+        layer_, shape = self.rect(layer, x0, y0, x1, y1)
+        self.top.shapes(self.layers[layer_]).insert(shape)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.top.shapes(self.layout.layer(number, LABEL)).insert(db.Text(text, grid(x), grid(y)))
+
+
+class Row:
+    def __init__(self, name, taps=None):
+        self.name, self.items, self.taps = name, [], taps
+        self.x = 0.0
+        self.since_tap = 0.0
+
+    def add(self, item, gap=DEVICE_GAP):
+        self.items.append((item, gap))
+
+    @property
+    def height(self):
+        return max(item.box.height() for item, _ in self.items) * 0.001
+
+    @property
+    def width(self):
+        return sum(item.width + gap for item, gap in self.items)
+
+
+def mos_units(drawer, kind, w, l, ng, units, d, g, s, well=None):
+    """A device split into equal units, to be interleaved with its partner."""
+    return [drawer.mos(kind, w / units, l, ng // units, d, g, s, well) for _ in range(units)]
+
+
+def interleave(first, second):
+    return [part for pair in zip(first, second) for part in pair]
+
+
+def build(drawer):
+    rows = []
+    vdd, vss = "vdd", "vss"
+
+    def row_of(name, parts, tap=None, tap_net=None, taps_every=TAP_REACH):
+        """parts: items or 'tap' markers. Taps go at both ends and wherever the reach would be exceeded."""
+        row = Row(name)
+        height = max(part.box.height() * 0.001 for part in parts if part != "tap") - 1.2
+        run = 0.0
+        if tap:
+            row.add(drawer.tap(tap, tap_net, height))
+        for part in parts:
+            if part == "tap" or (tap and run + part.width > taps_every):
+                row.add(drawer.tap(tap, tap_net, height))
+                run = 0.0
+                if part == "tap":
+                    continue
+            row.add(part)
+            run += part.width + DEVICE_GAP
+        if tap:
+            row.add(drawer.tap(tap, tap_net, height))
+        rows.append(row)
+        return row
+
+    # return sinks, interdigitated with dummies
+    retp = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldp", "nlow", vss)
+    retn = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldn", "nlow", vss)
+    pattern = interleave(retp, retn)
+    dummy = [drawer.mos("nmos", 13.2, 2, 1, vss, vss, vss) for _ in range(2)]
+    sinks = [dummy[0], *pattern[:4], "tap", *pattern[4:7], "tap", *pattern[7:10], "tap", *pattern[10:], dummy[1]]
+    row_of("return sinks", sinks, "ptap1", vss, taps_every=1e9)
+
+    # NMOS bias, switches and Miller second stages
+    nmos_parts = [
+        drawer.mos("nmos", 20, 1, 2, "corep", "cgate", "foldp"),
+        drawer.mos("nmos", 20, 1, 2, "coren", "cgate", "foldn"),
+        drawer.mos("nmos", 20, 4, 2, "invp", "lift", vss),
+        drawer.mos("nmos", 40, 4, 4, "lift", "lift", vss),
+        drawer.mos("nmos", 20, 4, 2, "invn", "lift", vss),
+        drawer.mos("nmos", 40, 0.13, 8, "gainp", "high", "gainn"),
+        drawer.mos("nmos", 2, 0.13, 1, "outp", "loop_bypass", "bypp"),
+        drawer.mos("nmos", 2, 0.13, 1, "outn", "loop_bypass", "bypn"),
+        drawer.mos("nmos", 0.5, 0.13, 1, "high", "miller_low", vss),
+        drawer.mos("nmos", 4, 2, 1, "plow", "nbias", vss),
+        drawer.mos("nmos", 13.2, 2, 1, "nlow", "nlow", vss),
+        drawer.mos("nmos", 2, 1, 1, "cgate", "cgate", "foldref"),
+    ]
+    for amp in ("ampp", "ampn"):
+        nmos_parts += [
+            drawer.mos("nmos", 24, 6, 2, f"{amp}_mirror", f"{amp}_mirror", vss),
+            drawer.mos("nmos", 24, 6, 2, f"{amp}_first", f"{amp}_mirror", vss),
+            drawer.mos("nmos", 18, 1, 2, "yp" if amp == "ampp" else "yn", f"{amp}_first", vss),
+            drawer.mos("nmos", 2, 2, 1, f"{amp}_plow", "nbias", vss),
+        ]
+    row_of("nmos", nmos_parts, "ptap1", vss)
+
+    # PMOS on vdd, and the Gm pair in its own well on the tail
+    pmos_parts = [
+        drawer.mos("pmos", 200, 1, 20, "tail", "plow", vdd, vdd),
+        drawer.mos("pmos", 20, 1, 2, "plow", "plow", vdd, vdd),
+        drawer.mos("pmos", 4, 2, 1, "nlow", "pbias", vdd, vdd),
+        drawer.mos("pmos", 9, 1, 1, "cgate", "plow", vdd, vdd),
+        drawer.mos("pmos", 1, 0.13, 1, "high", "miller_low", vdd, vdd),
+    ]
+    for amp in ("ampp", "ampn"):
+        out = "yp" if amp == "ampp" else "yn"
+        pmos_parts += [
+            drawer.mos("pmos", 80, 1, 8, f"{amp}_tail", f"{amp}_plow", vdd, vdd),
+            drawer.mos("pmos", 100, 1, 10, out, f"{amp}_plow", vdd, vdd),
+            drawer.mos("pmos", 10, 1, 1, f"{amp}_plow", f"{amp}_plow", vdd, vdd),
+        ]
+    pmos = row_of("pmos", pmos_parts, "ntap1", vdd)
+    gmp = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldp", "xp", "tail", "tail")
+    gmn = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldn", "xn", "tail", "tail")
+    gm = [drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail"), *interleave(gmp, gmn),
+          drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail")]
+    pmos.add(drawer.tap("ntap1", "tail", 25), WELL_GAP)
+    for part in gm:
+        pmos.add(part)
+    pmos.add(drawer.tap("ntap1", "tail", 25))
+
+    # Miller input pairs, each in its own well on its tail
+    pairs = Row("input pairs")
+    for number, (amp, inp, inn) in enumerate((("ampp", "xp", "invp"), ("ampn", "xn", "invn"))):
+        tail = f"{amp}_tail"
+        first = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_first", inp, tail, tail)
+        second = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_mirror", inn, tail, tail)
+        units = interleave(first, second)
+        parts = [drawer.tap("ntap1", tail, 10), drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail), *units[:5],
+                 drawer.tap("ntap1", tail, 10), *units[5:], drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail),
+                 drawer.tap("ntap1", tail, 10)]
+        for index, part in enumerate(parts):
+            pairs.add(part, WELL_GAP if number and index == 0 else DEVICE_GAP)
+    rows.append(pairs)
+
+    # resistor strings, interleaved with end dummies
+    resistors = Row("resistors")
+    sense = []
+    for k in range(1, 9):
+        for side in "pn":
+            below = f"out{side}" if k == 1 else f"s{side}{k - 1}"
+            above = f"x{side}" if k == 8 else f"s{side}{k}"
+            if k % 2 == 0:
+                below, above = above, below
+            sense.append(drawer.resistor("rhigh", 1, 84.3, below, above))
+    low = []
+    for k in range(1, 9):
+        below = "gainp" if k == 1 else f"lw{k - 1}"
+        above = "gainn" if k == 8 else f"lw{k}"
+        if k % 2 == 0:
+            below, above = above, below
+        low.append(drawer.resistor("rhigh", 1, 84.3, below, above))
+    feedback = [drawer.resistor("rppd", 1, 96, "yp", "fp"), drawer.resistor("rppd", 1, 96, "yn", "fn"),
+                drawer.resistor("rppd", 1, 96, "invp", "fp"), drawer.resistor("rppd", 1, 96, "invn", "fn")]
+    groups = [sense, low, feedback]
+    kinds = ["rhigh", "rhigh", "rppd"]
+    lengths = [84.3, 84.3, 96]
+    for group, kind, length in zip(groups, kinds, lengths):
+        resistors.add(drawer.resistor(kind, 1, length, vss, vss))
+        for part in group:
+            resistors.add(part)
+        resistors.add(drawer.resistor(kind, 1, length, vss, vss))
+    for part in [
+        drawer.resistor("rppd", 1, 60, vss, "foldref"),
+        drawer.resistor("rhigh", 1, 10.2, "bypp", "xp"),
+        drawer.resistor("rhigh", 1, 10.2, "bypn", "xn"),
+        drawer.resistor("rppd", 2, 3.6, "invp", "gainp"),
+        drawer.resistor("rppd", 2, 3.6, "invn", "gainn"),
+        drawer.resistor("rppd", 1, 11, "ampp_first", "ampp_zero"),
+        drawer.resistor("rppd", 1, 11, "ampn_first", "ampn_zero"),
+    ]:
+        resistors.add(part)
+    rows.append(resistors)
+
+    # level shift reference, lying down
+    lift = Row("lift")
+    lift.add(drawer.resistor("rppd", 0.5, 151, "lift", vdd, turned=True))
+    rows.append(lift)
+
+    # capacitors, each pair mirrored about the middle
+    loads = Row("capacitors x and feedback")
+    for side, top, bottom in ((25.8, "xp", vss), (44.7, "yp", "invp"), (44.7, "yn", "invn"), (25.8, "xn", vss)):
+        loads.add(drawer.capacitor(side, top, bottom), 2.0)
+    rows.append(loads)
+    miller = Row("capacitors miller")
+    for top, bottom in (("xp", "yn"), ("xn", "yp")):
+        miller.add(drawer.capacitor(57.7, top, bottom), 2.0)
+    rows.append(miller)
+    compensation = Row("capacitors compensation")
+    for amp, out in (("ampp", "yp"), ("ampn", "yn")):
+        compensation.add(drawer.capacitor(60, f"{amp}_zero", out), 2.0)
+    rows.append(compensation)
+    return rows
+
+
+def route(drawer, rows):
+    """Rows stacked with channels between them: Metal3 stubs, Metal2 tracks, Metal3 spines at the right."""
+    width = max(row.width for row in rows)
+
+    # x placement, each row centred
+    for row in rows:
+        x = (width - row.width) / 2
+        for item, gap in row.items:
+            x += gap
+            item.x = x
+            x += item.width
+
+    # which channel half each net reaches; a net in more than one needs a spine
+    halves = {}
+    for index, row in enumerate(rows):
+        for item, _ in row.items:
+            for pin in item.pins:
+                key = (index + 1, "low") if pin.up else (index, "high")
+                halves.setdefault(pin.net, set()).add(key)
+    spined = sorted((net for net, seen in halves.items() if len(seen) > 1),
+                    key=lambda net: (net not in SUPPLIES, net not in PORTS, net))
+    spine_x, x = {}, width + 1.5
+    for net in spined:
+        size = 1.0 if net in SUPPLIES else 0.3
+        spine_x[net] = (x + size / 2, size)
+        x += size + 0.4
+
+    # pins' x from the row placement, before y is known
+    def pins_of(row):
+        for item, _ in row.items:
+            offset = item.x - item.box.left * 0.001
+            for pin in item.pins:
+                yield pin, pin.x + offset, item
+
+    # track assignment per channel half, left edge first
+    def tracks(pins):
+        spans = {}
+        for pin, x, _ in pins:
+            low, high = spans.get(pin.net, (x, x))
+            spans[pin.net] = (min(low, x), max(high, x))
+        placed = []
+        for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1][0]):
+            if net in spine_x:
+                high = spine_x[net][0]
+            size = 0.6 if net in SUPPLIES else 0.2
+            low, high = low - ENDCAP, high + ENDCAP
+            if high - low < 1.0:
+                high = low + 1.0
+            for lane in placed:
+                if all(low > other_high + TRACK_GAP or high < other_low - TRACK_GAP
+                       for other_low, other_high, _ in lane["spans"]):
+                    if size <= lane["size"]:
+                        lane["spans"].append((low, high, net))
+                        break
+            else:
+                placed.append({"size": size, "spans": [(low, high, net)]})
+        return placed
+
+    y = 0.0
+    channel_tracks = {}
+    bases = []
+    for index in range(len(rows) + 1):
+        below = [p for p in pins_of(rows[index - 1]) if p[0].up] if index > 0 else []
+        above = [p for p in pins_of(rows[index]) if not p[0].up] if index < len(rows) else []
+        start = y
+        y += ROW_CLEARANCE
+        for half, pins in (("low", below), ("high", above)):
+            for lane in tracks(pins):
+                centre = y + lane["size"] / 2
+                for low, high, net in lane["spans"]:
+                    channel_tracks[(index, half, net)] = centre
+                    drawer.box("Metal2", low, centre - lane["size"] / 2, high, centre + lane["size"] / 2)
+                y += lane["size"] + TRACK_GAP
+        y += ROW_CLEARANCE
+        y = max(y, start + CHANNEL_MIN)
+        if index < len(rows):
+            bases.append(y)
+            y += rows[index].height
+
+    # rows drawn, stubs to their tracks
+    for index, row in enumerate(rows):
+        for item, _ in row.items:
+            drawer.place(item, item.x, bases[index])
+            for pin in item.pins:
+                track = channel_tracks[(index + 1, "low", pin.net) if pin.up else (index, "high", pin.net)]
+                drawer.box("Metal3", pin.x - 0.1, min(pin.y, track) - ENDCAP, pin.x + 0.1, max(pin.y, track) + ENDCAP)
+                drawer.box("Via2", pin.x - HALF_VIA, track - HALF_VIA, pin.x + HALF_VIA, track + HALF_VIA)
+
+    # NWell over each run of PMOS and taps on one well net
+    for row in rows:
+        run, net = None, None
+        for item, _ in row.items + [(None, 0)]:
+            key = item.well if item else None
+            if key != net and run is not None:
+                # a wide margin keeps the taps' own nBuLay inside the one that the deck derives from NWell
+                margin = grid(WELL_MARGIN)
+                drawer.top.shapes(drawer.layers["NWell"]).insert(run.enlarged(margin, margin))
+                run = None
+            net = key
+            if key:
+                run = item.placed if run is None else run + item.placed
+
+    # spines and their vias
+    for net, (centre, size) in spine_x.items():
+        ys = [track for (channel, half, name), track in channel_tracks.items() if name == net]
+        drawer.box("Metal3", centre - size / 2, min(ys) - ENDCAP - 0.2, centre + size / 2, max(ys) + ENDCAP + 0.2)
+        for track in ys:
+            drawer.box("Via2", centre - HALF_VIA, track - HALF_VIA, centre + HALF_VIA, track + HALF_VIA)
+
+    # port labels on the top cell's metal
+    for net in PORTS:
+        if net in spine_x:
+            centre, _ = spine_x[net]
+            ys = [track for (channel, half, name), track in channel_tracks.items() if name == net]
+            drawer.label("Metal3", net, centre, (min(ys) + max(ys)) / 2)
+        else:
+            (channel, half, _), track = next(entry for entry in channel_tracks.items() if entry[0][2] == net)
+            pin = next(pin for row in rows for item, _ in row.items for pin in item.pins if pin.net == net)
+            drawer.label("Metal2", net, pin.x, track)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", default=str(ROOT / "build" / "gds" / "offset_loop.gds"))
+    args = parser.parse_args()
+    drawer = Drawer()
+    rows = build(drawer)
+    route(drawer, rows)
+    pathlib.Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    drawer.layout.write(args.output)
+    box = drawer.top.dbbox()
+    print(f"offset_loop: {box.width():.1f} um x {box.height():.1f} um = {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
