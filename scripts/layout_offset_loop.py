@@ -369,6 +369,10 @@ def build(drawer):
         drawer.resistor("rppd", 1, 11, "ampn_first", "ampn_zero"),
     ]:
         resistors.add(part)
+
+    # feedback capacitors beside the strings, mirrored about their middle
+    for side, top, bottom in ((44.7, "yp", "invp"), (44.7, "yn", "invn")):
+        resistors.add(drawer.capacitor(side, top, bottom), 2.0)
     rows.append(resistors)
 
     # level shift reference, lying down
@@ -376,14 +380,10 @@ def build(drawer):
     lift.add(drawer.resistor("rppd", 0.5, 151, "lift", vdd, turned=True))
     rows.append(lift)
 
-    # capacitors, each pair mirrored about the middle
-    loads = Row("capacitors x and feedback")
-    for side, top, bottom in ((25.8, "xp", vss), (44.7, "yp", "invp"), (44.7, "yn", "invn"), (25.8, "xn", vss)):
-        loads.add(drawer.capacitor(side, top, bottom), 2.0)
-    rows.append(loads)
+    # Miller and X load capacitors, then the compensation capacitors, each pair mirrored
     miller = Row("capacitors miller")
-    for top, bottom in (("xp", "yn"), ("xn", "yp")):
-        miller.add(drawer.capacitor(57.7, top, bottom), 2.0)
+    for side, top, bottom in ((25.8, "xp", vss), (57.7, "xp", "yn"), (57.7, "xn", "yp"), (25.8, "xn", vss)):
+        miller.add(drawer.capacitor(side, top, bottom), 2.0)
     rows.append(miller)
     compensation = Row("capacitors compensation")
     for amp, out in (("ampp", "yp"), ("ampn", "yn")):
