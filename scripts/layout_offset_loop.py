@@ -19,16 +19,13 @@ LAYERS = {
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
 }
 LABEL = 25
-PIN = 2
 
 PORTS = ["vdd", "vss", "outp", "outn", "corep", "coren", "nbias", "pbias", "miller_low", "loop_bypass"]
 SUPPLIES = {"vdd", "vss"}
 
-# rule figures, um
-VIA = 0.19
+# drawing figures, um
 HALF_VIA = 0.095
 ENDCAP = 0.145
-STUB = 0.2
 DEVICE_GAP = 0.6
 TRACK_GAP = 0.3
 ROW_CLEARANCE = 0.4
@@ -43,8 +40,8 @@ def grid(value):
     return int(round(value / 0.005)) * 5
 
 
-def um(text):
-    return f"{text:g}u"
+def um(value):
+    return f"{value:g}u"
 
 
 class Item:
@@ -183,7 +180,6 @@ class Drawer:
                 else:
                     item.shapes.append(self.rect("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19))
             item.shapes.append(self.rect("Metal3", x - 0.1, y - ENDCAP, x + 0.1, y + ENDCAP))
-            item.box = item.box + item.shapes[-1][1]
         for _, shape in item.shapes:
             item.box += shape
 
@@ -211,10 +207,8 @@ class Drawer:
 
 
 class Row:
-    def __init__(self, name, taps=None):
-        self.name, self.items, self.taps = name, [], taps
-        self.x = 0.0
-        self.since_tap = 0.0
+    def __init__(self, name):
+        self.name, self.items = name, []
 
     def add(self, item, gap=DEVICE_GAP):
         self.items.append((item, gap))
@@ -233,8 +227,12 @@ def mos_units(drawer, kind, w, l, ng, units, d, g, s, well=None):
     return [drawer.mos(kind, w / units, l, ng // units, d, g, s, well) for _ in range(units)]
 
 
-def interleave(first, second):
-    return [part for pair in zip(first, second) for part in pair]
+def common_centroid(first, second):
+    """Two equal sets of units in the order ABBA ABBA ..., which puts their centroids within a fifth of a unit."""
+    first, second, order = list(first), list(second), []
+    for index in range(len(first) + len(second)):
+        order.append(first.pop(0) if index % 4 in (0, 3) else second.pop(0))
+    return order
 
 
 def build(drawer):
@@ -261,10 +259,10 @@ def build(drawer):
         rows.append(row)
         return row
 
-    # return sinks, interdigitated with dummies
+    # return sinks, common centroid with dummies
     retp = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldp", "nlow", vss)
     retn = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldn", "nlow", vss)
-    pattern = interleave(retp, retn)
+    pattern = common_centroid(retp, retn)
     dummy = [drawer.mos("nmos", 13.2, 2, 1, vss, vss, vss) for _ in range(2)]
     sinks = [dummy[0], *pattern[:4], "tap", *pattern[4:7], "tap", *pattern[7:10], "tap", *pattern[10:], dummy[1]]
     row_of("return sinks", sinks, "ptap1", vss, taps_every=1e9)
@@ -311,7 +309,7 @@ def build(drawer):
     pmos = row_of("pmos", pmos_parts, "ntap1", vdd)
     gmp = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldp", "xp", "tail", "tail")
     gmn = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldn", "xn", "tail", "tail")
-    gm = [drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail"), *interleave(gmp, gmn),
+    gm = [drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail"), *common_centroid(gmp, gmn),
           drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail")]
     pmos.add(drawer.tap("ntap1", "tail", 25), WELL_GAP)
     for part in gm:
@@ -324,7 +322,7 @@ def build(drawer):
         tail = f"{amp}_tail"
         first = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_first", inp, tail, tail)
         second = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_mirror", inn, tail, tail)
-        units = interleave(first, second)
+        units = common_centroid(first, second)
         parts = [drawer.tap("ntap1", tail, 10), drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail), *units[:5],
                  drawer.tap("ntap1", tail, 10), *units[5:], drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail),
                  drawer.tap("ntap1", tail, 10)]
