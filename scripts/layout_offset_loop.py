@@ -32,6 +32,8 @@ ROW_CLEARANCE = 0.4
 WELL_GAP = 5.0
 WELL_MARGIN = 1.5
 CHANNEL_MIN = 3.0
+STRAP_PITCH = 0.8
+CAP_GAP = 2.0
 TAP_REACH = 30.0
 
 
@@ -143,43 +145,41 @@ class Drawer:
         self.pin_shapes(item)
         return item
 
-    def capacitor(self, side, top, bottom):
+    def capacitor(self, side, top, bottom, lane=0):
+        """A cmim whose plates come out on Metal4; lane staggers the straps of capacitors side by side."""
         cell = self.pcell("cmim", w=um(side), l=um(side))
-        centre = side / 2
+        centre, offset = side / 2, STRAP_PITCH * lane
+        top_y, bottom_y = side + 2.15 + offset, -1.0 - offset
         shapes = [
             # top plate out through TopMetal1 to a Metal5 landing
             self.rect("TopMetal1", centre - 1.0, side - 1.0, centre + 1.0, side + 2.0),
-            self.rect("Metal5", centre - 0.4, side + 1.0, centre + 0.4, side + 2.4),
             self.rect("TopVia1", centre - 0.21, side + 1.10, centre + 0.21, side + 1.52),
+            self.rect("Metal5", centre - 0.4, side + 1.0, centre + 0.4, top_y + 0.25),
             # bottom plate tab
-            self.rect("Metal5", centre - 0.4, -1.4, centre + 0.4, -0.5),
+            self.rect("Metal5", centre - 0.4, bottom_y - 0.25, centre + 0.4, -0.5),
         ]
-        pins = [Pin(top, centre, side + 2.15, "plate", True), Pin(bottom, centre, -1.0, "plate", False)]
-        item = Item(cell, shapes, pins)
-        self.pin_shapes(item)
-        return item
+        for y in (top_y, bottom_y):
+            shapes += [self.rect("Via4", centre - HALF_VIA, y - HALF_VIA, centre + HALF_VIA, y + HALF_VIA),
+                       self.rect("Metal4", centre - 0.25, y - 0.2, centre + 0.25, y + 0.2)]
+        pins = [Pin(top, centre, top_y, "strap", True), Pin(bottom, centre, bottom_y, "strap", False)]
+        return Item(cell, shapes, pins)
 
     def pin_shapes(self, item):
         """Via stacks from each pin up to Metal3, with pads that meet the minimum areas."""
         for pin in item.pins:
             x, y = pin.x, pin.y
-            if pin.kind == "plate":
-                item.shapes += [self.rect("Via4", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
-                                self.rect("Metal4", x - 0.19, y - 0.19, x + 0.19, y + 0.19),
-                                self.rect("Via3", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)]
+            item.shapes += [self.rect("Via1", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
+                            self.rect("Via2", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
+                            self.rect("Metal3", x - 0.1, y - ENDCAP, x + 0.1, y + ENDCAP)]
+            if pin.kind == "stripe":
+                item.shapes += [self.rect("Metal1", x - 0.105, y - ENDCAP, x + 0.105, y + ENDCAP),
+                                self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP)]
+            elif pin.kind in ("gate", "head"):
+                item.shapes.append(self.rect("Metal2", x - 0.37, y - 0.1, x + 0.37, y + 0.1))
+            elif pin.kind == "side":
+                item.shapes.append(self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP))
             else:
-                item.shapes += [self.rect("Via1", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
-                                self.rect("Via2", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)]
-                if pin.kind == "stripe":
-                    item.shapes += [self.rect("Metal1", x - 0.105, y - ENDCAP, x + 0.105, y + ENDCAP),
-                                    self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP)]
-                elif pin.kind in ("gate", "head"):
-                    item.shapes.append(self.rect("Metal2", x - 0.37, y - 0.1, x + 0.37, y + 0.1))
-                elif pin.kind == "side":
-                    item.shapes.append(self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP))
-                else:
-                    item.shapes.append(self.rect("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19))
-            item.shapes.append(self.rect("Metal3", x - 0.1, y - ENDCAP, x + 0.1, y + ENDCAP))
+                item.shapes.append(self.rect("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19))
         for _, shape in item.shapes:
             item.box += shape
 
@@ -368,9 +368,6 @@ def build(drawer):
     ]:
         resistors.add(part)
 
-    # feedback capacitors beside the strings, mirrored about their middle
-    for side, top, bottom in ((44.7, "yp", "invp"), (44.7, "yn", "invn")):
-        resistors.add(drawer.capacitor(side, top, bottom), 2.0)
     rows.append(resistors)
 
     # level shift reference, lying down
@@ -378,19 +375,18 @@ def build(drawer):
     lift.add(drawer.resistor("rppd", 0.5, 151, "lift", vdd, turned=True))
     rows.append(lift)
 
-    # Miller and X load capacitors, then the compensation capacitors, each pair mirrored
-    miller = Row("capacitors miller")
-    for side, top, bottom in ((25.8, "xp", vss), (57.7, "xp", "yn"), (57.7, "xn", "yp"), (25.8, "xn", vss)):
-        miller.add(drawer.capacitor(side, top, bottom), 2.0)
-    rows.append(miller)
-    compensation = Row("capacitors compensation")
-    for amp, out in (("ampp", "yp"), ("ampn", "yn")):
-        compensation.add(drawer.capacitor(60, f"{amp}_zero", out), 2.0)
-    rows.append(compensation)
-    return rows
+    # capacitors over the rows, each pair mirrored about the middle
+    capacitors = []
+    for group in (
+        [(25.8, "xp", vss), (44.7, "yp", "invp"), (44.7, "yn", "invn"), (25.8, "xn", vss)],
+        [(57.7, "xp", "yn"), (57.7, "xn", "yp")],
+        [(60, "ampp_zero", "yp"), (60, "ampn_zero", "yn")],
+    ):
+        capacitors.append([drawer.capacitor(side, top, bottom, lane) for lane, (side, top, bottom) in enumerate(group)])
+    return rows, capacitors
 
 
-def route(drawer, rows):
+def route(drawer, rows, capacitors):
     """Rows stacked with channels between them: Metal3 stubs, Metal2 tracks, Metal3 spines at the right."""
     width = max(row.width for row in rows)
 
@@ -409,7 +405,8 @@ def route(drawer, rows):
             for pin in item.pins:
                 key = (index + 1, "low") if pin.up else (index, "high")
                 halves.setdefault(pin.net, set()).add(key)
-    spined = sorted((net for net, seen in halves.items() if len(seen) > 1),
+    strapped = {pin.net for group in capacitors for item in group for pin in item.pins}
+    spined = sorted((net for net, seen in halves.items() if len(seen) > 1 or net in strapped),
                     key=lambda net: (net not in SUPPLIES, net not in PORTS, net))
     spine_x, x = {}, width + 1.5
     for net in spined:
@@ -492,11 +489,30 @@ def route(drawer, rows):
             if key:
                 run = item.placed if run is None else run + item.placed
 
+    # capacitors over the rows, their straps on Metal4 out to the spines
+    # Plates line up, not boxes, so that the staggered straps stay apart.
+    straps = []
+    below = [max(-item.box.bottom for item in group) * 0.001 for group in capacitors]
+    heights = [max(item.box.top for item in group) * 0.001 + low for group, low in zip(capacitors, below)]
+    y = (bases[-1] + rows[-1].height - sum(heights) - CAP_GAP * (len(heights) - 1)) / 2
+    for group, height, low in zip(capacitors, heights, below):
+        x = (width - sum(item.width for item in group) - CAP_GAP * (len(group) - 1)) / 2
+        for item in group:
+            drawer.place(item, x, y + low + item.box.bottom * 0.001)
+            x += item.width + CAP_GAP
+            for pin in item.pins:
+                centre, _ = spine_x[pin.net]
+                drawer.box("Metal4", pin.x - 0.25, pin.y - 0.2, centre + 0.2, pin.y + 0.2)
+                drawer.box("Via3", centre - HALF_VIA, pin.y - HALF_VIA, centre + HALF_VIA, pin.y + HALF_VIA)
+                straps.append((pin.net, pin.y))
+        y += height + CAP_GAP
+
     # spines and their vias
     for net, (centre, size) in spine_x.items():
-        ys = [track for (channel, half, name), track in channel_tracks.items() if name == net]
+        tracks_of = [track for (channel, half, name), track in channel_tracks.items() if name == net]
+        ys = tracks_of + [strap for name, strap in straps if name == net]
         drawer.box("Metal3", centre - size / 2, min(ys) - ENDCAP - 0.2, centre + size / 2, max(ys) + ENDCAP + 0.2)
-        for track in ys:
+        for track in tracks_of:
             drawer.box("Via2", centre - HALF_VIA, track - HALF_VIA, centre + HALF_VIA, track + HALF_VIA)
 
     # port labels on the top cell's metal
@@ -504,6 +520,7 @@ def route(drawer, rows):
         if net in spine_x:
             centre, _ = spine_x[net]
             ys = [track for (channel, half, name), track in channel_tracks.items() if name == net]
+            ys += [strap for name, strap in straps if name == net]
             drawer.label("Metal3", net, centre, (min(ys) + max(ys)) / 2)
         else:
             (channel, half, _), track = next(entry for entry in channel_tracks.items() if entry[0][2] == net)
@@ -516,8 +533,8 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "build" / "gds" / "offset_loop.gds"))
     args = parser.parse_args()
     drawer = Drawer()
-    rows = build(drawer)
-    route(drawer, rows)
+    rows, capacitors = build(drawer)
+    route(drawer, rows, capacitors)
     pathlib.Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     drawer.layout.write(args.output)
     box = drawer.top.dbbox()
