@@ -11,6 +11,9 @@ LAYER_PROPERTIES = pathlib.Path(os.environ.get("KLAYOUT_PATH", "")) / "tech" / "
 # layers that carry no information at this scale
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0), (32, 0), (128, 0), (129, 0)}
 
+# the capacitors lie over the rows, so their layers are drawn hollow
+HOLLOW = {(36, 0), (67, 0), (126, 0)}
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -28,6 +31,8 @@ def main():
         source = layer.source_layer, layer.source_datatype
         if source in HIDDEN or source[1] not in (0,):
             layer.visible = False
+        if source in HOLLOW:
+            layer.dither_pattern = 1
     view.zoom_fit()
 
     box = view.active_cellview().cell.dbbox()

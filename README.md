@@ -23,7 +23,10 @@ and, after each change, runs the low-gain and restore windows of the offset loop
 ```
 
 Every block is a first cut on transistors (sg13_lv MOS, rppd, rsil and rhigh resistors, cmim),
-simulated from its schematic with estimated wire loads. No block is drawn yet.
+simulated from its schematic with estimated wire loads, except the offset loop. That one is
+drawn (43,240 um²), and the benches simulate its extracted layout. The miller_amp bench is
+the exception, since it breaks the amplifiers' loops in a copy of the schematic. The offset
+loop layout notes in doc/ describe the drawing.
 
 ## Results
 
@@ -59,7 +62,8 @@ doc/design_notes.rst keeps the design failures, the levels and the noise contrib
 
 Each command sets up its own Python environment (build/venv) and builds the sequencer from source.
 
-    make signoff    # the channel's sign-off run: signoff run signoff/lulvga.toml
+    make layout     # the offset loop's GDS, build/gds/offset_loop.gds
+    make signoff    # the sign-off runs: signoff/lulvga.toml, then signoff/offset_loop.toml
     make test       # pytest: sequencer against the decode table, generators, measurement scripts
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
@@ -70,8 +74,8 @@ SIGNOFF OPEN. The whole run took 13.8 minutes on 8 cores on 2026-12-22, and ende
 runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settling`).
 
 The project needs `signoff`, the sign-off command, on the PATH, together with ngspice 45 (with
-OSDI and d_cosim), Icarus Verilog 13, Python 3 with venv, make, and the IHP SG13G2 kit under
-$PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+OSDI and d_cosim), Icarus Verilog 13, Python 3 with venv, make, the IHP SG13G2 kit under
+$PDK_ROOT, and a Python with the klayout module in $PYTHON_EXE for `make layout`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -82,7 +86,7 @@ means that everything that failed is on the pending list.
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and generated switch levels and probe cells |
 | lulvga/ | the decode table and the measurement scripts (settling time, FFT) |
-| scripts/ | generators of the committed SPICE includes |
+| scripts/ | generators of the committed SPICE includes, the offset loop's layout and its picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults and test inputs |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and layout notes |
