@@ -9,7 +9,7 @@ SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup
 
-.PHONY: all setup rtl switch-levels probe-cells layout levels test signoff clean $(BENCHES)
+.PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -52,6 +52,10 @@ layout: build/gds/offset_loop.gds
 build/gds/offset_loop.gds: scripts/layout_offset_loop.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/layout_offset_loop.py --output $@
+
+# the committed picture, redrawn after a layout change
+layout-picture: build/gds/offset_loop.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/plot_layout.py --gds $< --output doc/offset_loop_layout.png
 
 # operating points against the level plan, at typical and slow_cold
 levels: setup rtl

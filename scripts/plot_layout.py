@@ -1,4 +1,4 @@
-"""Write doc/offset_loop_layout.png, the picture of the drawn offset loop, with KLayout's own image export."""
+"""Picture of the drawn offset loop: this script made doc/offset_loop_layout.png, with KLayout's own image export."""
 import argparse
 import os
 import pathlib
