@@ -60,7 +60,7 @@ layout-picture: build/gds/offset_loop.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/plot_layout.py --gds $< --output doc/offset_loop_layout.png
 
 # operating points against the level plan, at every corner
-levels: setup rtl
+levels: setup rtl layout
 	for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim signoff/lulvga.toml levels --corner $$corner --samples 0 || exit 1; \
 	  grep ' = ' build/signoff/lulvga.sim.levels/spec/levels/$$corner/run.log || exit 1; \
@@ -70,7 +70,7 @@ levels: setup rtl
 # window ten times longer (FAST_CYCLES 40) from a copy of the wrapper in its own build folder
 LONG_WINDOW = build/rtl_long_window
 
-settling-offsets: setup rtl
+settling-offsets: setup rtl layout
 	$(SIGNOFF) sim signoff/lulvga.toml settling_offset0 settling_offset5 --corner typical -j 2
 
 $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
@@ -80,22 +80,22 @@ $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
 	grep -q 'FAST_CYCLES(40)' $(@D)/lulvga_sequencer_cosim.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $(@D)/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 
-settling-long-window: setup rtl $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
+settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical
 
 # one bench at one corner: make settling CORNER=slow_cold
-$(BENCHES): setup rtl
+$(BENCHES): setup rtl layout
 	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER)
 
 # records outside CI, written into the design notes
-crossings: setup rtl
+crossings: setup rtl layout
 	$(SIGNOFF) run -j $(JOBS) records/crossings.toml
 
-tracking-range: setup rtl
+tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup rtl layout

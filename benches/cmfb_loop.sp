@@ -45,6 +45,9 @@ xf_loop vdd 0 outp outn f_corep f_coren nbias pbias miller_low loop_bypass offse
 cload outp outn 1p
 
 .control
+* a failed operating point stops the run, not the transient fallback
+optran 1 1 1 0 10u 0
+
 * Tian's method at the ctrl probe: a voltage run and a current run per case
 let worst = 1000
 let missing = 0

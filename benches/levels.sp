@@ -21,6 +21,9 @@ xchannel vdd 0 inp inn outp outn coarse_hi fine_sel0 fine_sel1 fine_sel2 fine_se
 cload outp outn 1p
 
 .control
+* a failed operating point stops the run, not the transient fallback
+optran 1 1 1 0 10u 0
+
 op
 let supply = v(vdd)
 

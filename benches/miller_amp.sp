@@ -26,6 +26,9 @@ vbufn outn bufn 0
 cload outp outn 1p
 
 .control
+* a failed operating point stops the run, not the transient fallback
+optran 1 1 1 0 10u 0
+
 let mlset = 0*vector(4)
 let lbset = 0*vector(4)
 let sign = 0*vector(4) - 1

@@ -38,6 +38,9 @@ cload outp outn 1p
 
 * average over 2 us once the start-up sequence is over
 .control
+* a failed operating point stops the run, not the transient fallback
+optran 1 1 1 0 10u 0
+
 save vdd vdd#branch outp outn
 tran 5n 10u 0 5n
 meas tran current avg vdd#branch from=8u to=10u

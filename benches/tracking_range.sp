@@ -20,6 +20,9 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 cload outp outn 1p
 
 .control
+* a failed operating point stops the run, not the transient fallback
+optran 1 1 1 0 10u 0
+
 op
 let coarse_x = (v(xchannel.xcoarse.xloop.xp) - v(xchannel.xcoarse.xloop.xn)) * 1e3
 let coarse_yp = v(xchannel.xcoarse.xloop.yp)

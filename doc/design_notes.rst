@@ -287,8 +287,28 @@ always selects one of its two taps.
 The offset_loop bench's last mode, with the Miller outputs clipped by a 60 mV input offset,
 still fell back at slow_cold. There plain Newton wanders off before gmin stepping starts, so the
 bench skips plain Newton and goes straight to gmin stepping, which converges to the point that
-the fallback had reached. Every AC, noise and distortion bench now deselects the fallback
-(optran with a zero step), so an operating point that fails stops the run and the row fails.
+the fallback had reached. Every bench that starts from an operating point now deselects the
+fallback (optran with a zero step), so an operating point that fails stops the run and the row
+fails.
+
+With the fallback deselected and the offset loop extracted from its layout, 5 of the 43 codes
+of gain_steps at slow_cold still failed, and every try that moved them only moved the failures
+to other codes. KLU in place of Sparse 1.3 failed 9 other codes, and nodesets on the stage
+outputs, a gmin of 1e-10 and 1000 iterations each cured some codes and not others. In every
+failing case the Newton iteration stalled at the coarse stage's sense nodes while the sources
+were stepped near zero, where every switch and keeper is off and the node reaches ground only
+through gmin. A 1 Gohm shunt from every node to ground (ngspice's rshunt, in every
+configuration's options) stands in for the junction leakage of a real node, which is of this
+order at room temperature and vanishes from the models at -40 C. It draws at most 1.3 nA. At typical it moves the
+bandwidth at code 42 from 31.80 to 31.77 MHz and the high-pass corner from 7.492 to 7.496 kHz. With it all 43 codes converge at slow_cold in one
+run (``signoff sim signoff/lulvga.toml gain_steps --corner slow_cold``, 2026-12-23, extracted
+offset loop), and so did four failing codes run alone, two with each solver. The 10 Mohm
+shunt tried above came before the bias leaker.
+
+The offset and settling benches keep their own transients for the case where an operating
+point falls back: the offset bench restores and then tracks for 10 us each and prints the drift
+of the tracking half, and the settling bench settles each step run at its first code (see
+Settling). They are the only benches whose logs may show the fallback.
 
 **The noise bench printed no figure.** A one-point noise sweep gives a scalar, which the bench
 indexed. It now takes the mean of the one point.

@@ -116,6 +116,18 @@ numbered F1 to F7.
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - Operating points came from ngspice's 10 us transient fallback in gain_steps (16 of 43
+       codes at slow_cold), settling, offset, power, noise, vi_loop and offset_loop. The
+       fallback ends long before an offset loop with a 25 us time constant has settled.
+     - figures not trustworthy
+     - A rhigh leaker keeps the bias's pbias diode conducting while ngspice steps gmin and the
+       sources, weak NMOS keepers hold the fine stage's sense nodes and outer taps until a tap
+       is selected, and every simulation puts 1 Gohm from each node to ground, which stands in
+       for the junction leakage that vanishes at -40 C. The static benches deselect the
+       fallback, so an operating point that fails also fails its row. The offset and settling
+       benches settle the loops in a transient of their own where the fallback would run.
+     - every bench with an operating point; the whole run's notes
    * - F2
      - A state with both Miller outputs near 0.05 V was found by an operating point with the
        Miller amplifier broken; whether power-up reaches it was not simulated.
@@ -123,6 +135,30 @@ numbered F1 to F7.
      - None needed in the circuit. The channel was simulated from a dead supply with the
        sequencer's reset running, and it reaches its intended point.
      - power_up bench and its four rows (three corners and five mismatch samples)
+   * - F3
+     - The settling bench judged the up step against a second channel held at the new code.
+       Under mismatch that channel drew its own devices, and at typical it read 3.9 to
+       4.7 mV where the operating point gives 5.3 mV.
+     - figure not trustworthy
+     - Each step is judged against an operating point of the same netlist and sample at the
+       new code, from a run of its own, and the bench prints the drift over the last 5 us and
+       the end error of each judged window.
+     - settling bench (settling_typical, settling_mismatch)
+   * - F4
+     - settling_mismatch read 13.06 us in one of five samples, judged against the wrong
+       reference.
+     - limit missed
+     - With the reference of F3 every sample settles within 4.1 us, on the extracted core.
+     - settling_mismatch row, five samples
+   * - F5
+     - HD3 at fast_hot and code 0 read -39.5 dBc. The core's follower sinks (W/L 20) left
+       saturation at the trough of the signal, where the force node falls to 0.19 V.
+       Restoring the old sinks one block at a time at fast_hot gives -40.9 dBc with the old
+       core sinks and -50.7 dBc with the old buffer sinks, against -61.8 dBc with both new.
+     - limit missed
+     - The core sinks went to W/L 40 (160/4 um) and the buffer sinks to W/L 24, for a Vdsat
+       below the trough at fast_hot.
+     - hd3 row at every corner, codes 0 and 42
    * - F6
      - The Miller sinks were a fixed mirror of the loop's bias, whose current scales as
        1/(mobility·R). At slow_cold Y rested at 0.45 V against a centre of 0.54 V, so the low
