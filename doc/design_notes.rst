@@ -1,11 +1,13 @@
 Design notes
 ============
 
-lulvga's first cut has every block of the channel on sg13_lv transistors with kit resistors,
-cmim capacitors and estimated wire loads. It works at the typical corner with the sequencer
-running in d_cosim. These notes keep the values that moved from the plan, the design failures
-met on the way with their causes and fixes, and the measured levels and noise. Every figure
-here comes from the schematic with wire loads; no block is drawn yet.
+lulvga has every block of the channel on sg13_lv transistors with kit resistors and cmim
+capacitors. The fine stage's offset loop with its two Miller amplifiers is drawn (see the layout
+notes), and both stages use that cell, so every channel bench simulates its extracted layout
+(capacitance only). The other blocks are schematics with estimated wire loads. These notes keep
+the values that moved from the plan, the design failures met on the way with their causes and
+fixes, and the measured levels and noise. Each figure names its run and says whether the offset
+loop was the schematic or the extracted layout.
 
 Values moved from the plan
 --------------------------
@@ -39,7 +41,7 @@ Values moved from the plan
      - A Vdsat of 0.14 V at typical (0.18 V at fast_hot) leaves the fold node room at fast_hot.
    * - Miller output level
      - near mid-supply
-     - 0.60 V at typical, 0.54 V at slow_cold, 0.66 V at fast_hot
+     - 0.59 V at typical, 0.53 V at slow_cold, 0.66 V at fast_hot (extracted core)
      - A matched sink on each inverting input lifts Y above X by I·Rf. The sink current is
        (vdd - Vlift)/(2 Rrep), so Y follows vdd/2. An earlier common-mode loop latched (see
        below).
@@ -83,8 +85,9 @@ constants. Its output just before the step then stands for that code's operating
 the other step's target, and the bench prints its drift over the 5 us before the step
 (hold_drift_code5_mv, hold_drift_code35_mv).
 
-From ``signoff sim signoff/lulvga.toml settling`` of 2026-12-23 on the schematic, at typical
-with its five mismatch samples and at fast_hot (figures in us and mV):
+From ``signoff sim signoff/lulvga.toml settling --corner typical`` of 2026-12-23, with the
+offset loop extracted from its layout, at typical and its five mismatch samples (figures in us
+and mV):
 
 .. list-table::
    :header-rows: 1
@@ -98,57 +101,52 @@ with its five mismatch samples and at fast_hot (figures in us and mV):
      - end error up
      - end error down
    * - typical
-     - 3.77
-     - 1.47
-     - 0.00
+     - 3.79
+     - 1.48
+     - 0.10
      - 0.04
-     - -2.24
-     - 1.01
+     - -2.36
+     - 1.04
    * - sample 1
-     - 3.97
-     - 1.45
-     - 0.23
+     - 4.05
+     - 1.29
+     - 0.45
      - 0.01
-     - -2.66
-     - 1.17
+     - -3.82
+     - 1.10
    * - sample 2
-     - 1.53
-     - 0.90
-     - 0.20
-     - -0.02
-     - -3.68
-     - 0.99
-   * - sample 3
-     - 3.78
-     - 1.55
-     - 0.26
+     - 3.07
+     - 1.66
+     - -0.09
      - 0.05
-     - -2.79
-     - 1.04
+     - -1.14
+     - 0.95
+   * - sample 3
+     - 3.96
+     - 1.40
+     - 0.41
+     - 0.05
+     - -3.60
+     - 1.01
    * - sample 4
-     - 1.34
-     - 1.77
-     - -0.17
+     - 2.57
+     - 1.72
+     - -0.31
      - 0.07
-     - -0.73
-     - 0.91
+     - -0.82
+     - 0.92
    * - sample 5
-     - 3.26
-     - 1.79
-     - 0.07
-     - 0.08
-     - -1.56
-     - 1.04
-   * - fast_hot
-     - 2.22
-     - 0.83
-     - -0.18
-     - -0.01
-     - -0.20
-     - 0.14
+     - 3.86
+     - 1.56
+     - 0.34
+     - 0.06
+     - -3.13
+     - 1.01
 
-settling_typical and settling_mismatch are met with at least 6 us to spare. The typical run
-with its samples took 11.5 minutes with two runs at a time, and one corner about 4 minutes.
+settling_typical and settling_mismatch are met with at least 5.9 us to spare. After the up step
+the output peaks at 520 to 535 mV within the first microsecond in every run, is back within the
+10 mV band after 2.6 to 4.1 us, and stays 0.8 to 3.8 mV from its operating point to the end of
+the window. On the schematic (before the layout) the same runs gave 1.34 to 3.97 us.
 
 **Why the end points differ from the operating point.** The restore window ends before the
 fine stage's restore has finished. After the up step the fine stage's X enters the restore at
@@ -334,22 +332,27 @@ Levels
 
 ``make levels`` prints the operating point of each node of the level plan at code 42 with the
 Miller outputs free, and its margin to the bound that binds (negative where the bound is
-broken). Run on 2026-12-22, schematic, both stages alike to within 5 mV.
+broken). Run on 2026-12-23 with the offset loop extracted from its layout, both stages alike to
+within 10 mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 28
+   :widths: 24 10 10 10 10 10 10 16
 
    * - Node (coarse stage)
      - typical (V)
      - margin
      - slow_cold (V)
      - margin
+     - fast_hot (V)
+     - margin
      - Bound
    * - Stage input, sense tap
-     - 0.290
+     - 0.289
      - 0.139
-     - 0.290
+     - 0.289
+     - 0.139
+     - 0.289
      - 0.139
      - follower sink 0.15 V
    * - Op-amp input, high side
@@ -357,56 +360,72 @@ broken). Run on 2026-12-22, schematic, both stages alike to within 5 mV.
      - 0.260
      - 0.290
      - 0.140
+     - 0.290
+     - 0.380
      - Vin + 0.65 V to the supply
    * - Follower gate
-     - 0.599
-     - 0.481
+     - 0.600
+     - 0.480
      - 0.670
      - 0.290
+     - 0.540
+     - 0.660
      - supply - 0.12 V
    * - Core node, high side
      - 0.704
      - 0.346
-     - 0.771
-     - 0.159
+     - 0.770
+     - 0.160
+     - 0.664
+     - 0.506
      - top PMOS 0.15 V
    * - Core node, low side
      - 0.704
      - 0.304
-     - 0.771
-     - 0.371
+     - 0.770
+     - 0.370
+     - 0.664
+     - 0.264
      - injector 0.4 V
    * - Fold node
-     - 0.332
-     - -0.002
-     - 0.251
-     - 0.140
-     - Gm pair Vsd 0.45 V (tail at 0.780 and 0.841 V)
+     - 0.202
+     - 0.118
+     - 0.164
+     - 0.215
+     - 0.246
+     - 0.024
+     - Gm pair Vsd 0.45 V
    * - Buffer output, X
-     - 0.287
-     - 0.137
-     - 0.293
-     - 0.143
+     - 0.292
+     - 0.142
+     - 0.301
+     - 0.151
+     - 0.295
+     - 0.145
      - buffer sink 0.15 V
    * - Miller output, low side
-     - 0.540
-     - 0.040
-     - 0.446
-     - -0.054
+     - 0.589
+     - 0.089
+     - 0.528
+     - 0.028
+     - 0.657
+     - 0.157
      - rest - 0.4 V, 0.1 V from ground
    * - Miller output, high side
-     - 0.540
-     - 0.160
-     - 0.446
-     - 0.134
+     - 0.589
+     - 0.111
+     - 0.528
+     - 0.052
+     - 0.657
+     - 0.163
      - rest + 0.4 V, 0.1 V from the supply
 
-The fold node at typical sits 2 mV inside the plan's 0.45 V Gm-pair bound, which the plan set
-for slow_cold, where 0.14 V is left. At slow_cold the Miller output rests 0.45 V above ground,
-so the planned ±0.4 V swing is gone on the low side by 54 mV. The Miller input range, the
-output's room to 0.1 V from the nearer rail over the measured gain, is still ±10.0 mV at
-typical and ±8.7 mV at slow_cold (gain 88 and 79), against the ±8 mV that the plan asks. Lifting
-the Miller rest level at slow_cold belongs to the corners work.
+The Gm pair's tail sits at 0.770, 0.829 and 0.720 V. Every margin is positive at every corner.
+The thinnest are the fold node at fast_hot (24 mV to the Gm pair's Vsd bound, and still about
+60 mV above the return sinks' Vdsat) and the Miller output at slow_cold, which rests 12 mV
+below vdd/2, so the planned ±0.4 V swing keeps 28 mV to the 0.1 V bound on the low side. The
+Miller input range, the output's room to 0.1 V from the nearer rail over the measured gain
+(88, 88 and 86), is ±11.1, ±9.8 and ±13.0 mV at X against the ±8 mV that the plan asks.
 
 Noise
 -----

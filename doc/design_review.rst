@@ -94,7 +94,7 @@ plan as written.
      - A matched sink on each inverting input draws about 6 uA through Rf and lifts Y by about
        0.31 V in both gain modes. The sink current follows the supply, so Y rests near vdd/2 at
        every corner (F6 below).
-     - ``make levels`` prints the Miller input range (±11.1 mV at slow_cold); the
+     - ``make levels`` prints the Miller input range (±9.8 mV at slow_cold); the
        highpass_corner_mismatch row
    * - DR9
      - The Miller amplifier's margin is planned in its Rf/Rg network alone, but C1 returns Y
@@ -165,15 +165,16 @@ numbered F1 to F7.
        side lost 54 mV of swing and the input range fell to ±8.7 mV.
      - margin
      - The sinks mirror (vdd - Vlift)/Rrep from a resistor of Rf's own rppd into a diode near
-       weak inversion, so Y - X = 0.32 (vdd - Vlift). Y now rests at 0.599, 0.542 and 0.665 V
-       at typical, slow_cold and fast_hot, within 5 mV of vdd/2.
+       weak inversion, so Y - X = 0.32 (vdd - Vlift). With the extracted core Y rests at 0.589,
+       0.528 and 0.657 V at typical, slow_cold and fast_hot, within 12 mV of vdd/2, and the
+       input range is ±9.8 mV at slow_cold.
      - ``make levels`` (Miller rest level and range at each corner)
    * - F7
      - The fold node sat at 0.332 V at typical, 2 mV inside the Gm pair's 0.45 V Vsd bound,
        and at 0.423 V at fast_hot, 144 mV inside it.
      - margin
      - The common-gate bias resistor went from 30 to 15.6 kohm, and the return sinks from
-       l=4u to l=2u so their Vdsat leaves room beneath. The fold node sits at 0.202, 0.165
-       and 0.245 V, with 0.127, 0.226 and 0.032 V to the bound and 63, 62 and 66 mV above the
-       sinks' Vdsat.
+       l=4u to l=2u so their Vdsat leaves room beneath. With the extracted core the fold node
+       sits at 0.202, 0.164 and 0.246 V, with 118, 215 and 24 mV to the bound and about 60 mV
+       above the sinks' Vdsat.
      - ``make levels`` (fold node and its margin at each corner)

@@ -61,7 +61,8 @@ it has none, on its track (Metal2).
 Figures
 -------
 
-From ``signoff run signoff/offset_loop.toml`` (2026-12-23, 2.5 minutes with two cores):
+From ``signoff run signoff/offset_loop.toml`` (2026-12-23, 50 seconds on 8 cores, with the 1 Gohm
+node shunt of the design notes):
 
 .. list-table::
    :header-rows: 1
@@ -72,29 +73,27 @@ From ``signoff run signoff/offset_loop.toml`` (2026-12-23, 2.5 minutes with two 
      - slow_cold
      - fast_hot
    * - Offset loop phase margin, extracted (at least 45 deg)
-     - 84.8 deg
-     - 86.1 deg
-     - 80.6 deg
+     - 83.4 deg
+     - 88.2 deg
+     - 80.1 deg
 
 The block is 196.5 um by 220.0 um (43,240 um²). DRC finds no error and LVS matches. Magic
 extracts 3.7 pF of wiring capacitance in all, coupling included. The nets that had estimated
 wire loads in the schematic carry far more once drawn, from the long tracks, spines and
 straps: 244 to 303 fF on X, 269 to 282 fF on Y and 220 to 269 fF on the inverting inputs,
 against 20 to 60 fF estimated. The p side carries up to 60 fF more than the n side, mostly
-because its devices sit further left and its tracks and straps run further to the spines. The phase margin still holds with a wide
-margin.
+because its devices sit further left and its tracks and straps run further to the spines.
+The phase margin still holds with a wide margin.
 
-With the extracted core in every channel bench, channel_ac at typical gives 31.75 MHz of
-bandwidth and a 7.56 kHz high-pass corner at code 42 (7.22 to 7.92 kHz over 10 mismatch
-samples), and the offset_loop bench gives 84.8 deg. Neither log shows ngspice's transient
-operating point.
+With the extracted core in every channel bench, channel_ac at typical gives 31.77 MHz of
+bandwidth and a 7.50 kHz high-pass corner at code 42 (7.27 to 7.98 kHz over 10 mismatch
+samples, ``signoff sim signoff/lulvga.toml channel_ac --corner typical`` of 2026-12-23). No log
+of either run shows ngspice's transient operating point.
 
 Open points
 -----------
 
-- At slow_cold the offset_loop bench's operating point converges only through ngspice's
-  transient fallback. The schematic does the same at that corner.
-- Mismatch is not simulated on the extracted block.
+- The block's own configuration runs its bench at the three corners, with no mismatch samples.
 - Density and antenna rules are not run, since the block is no finished tile.
 - The capacitors lie over active devices. Their Metal5 plates shield the rows from TopMetal1,
   but the bottom plates (Y, the inverting inputs and vss) couple to the Metal3 stubs below.
