@@ -173,19 +173,71 @@ The same clipping means that the up step with 20 mV of input offset never exerci
 coarse stage's tracking mode; only the step back to code 5, where the coarse stage's X is
 0.8 to 1.4 mV and its Y 29 to 125 mV, does.
 
-**Recorded runs** (typical, schematic, 2026-12-23, not in CI). ``make settling-offsets`` runs
-the bench with 0 and 5 mV of input offset. With 0 mV the two halves of the channel are equal,
-so every figure is exactly zero, and a mismatch sample would be needed to see anything. With
-5 mV settle_us is 1.29 us (0.31 us for the step back), end errors -1.44 and 0.34 mV, drifts
--0.01 and 0.00 mV. ``make settling-long-window`` builds the sequencer with a low-gain window of
-40 cycles (2 us) in place of 4 into its own build folder and steps at 12.025 us: settle_us
-rises from 3.77 to 5.64 us (1.47 to 2.60 us for the step back), with end errors of -2.42 and
-0.70 mV. In the longer window the output stays near -0.66 V for the whole 2 us after the step
-back and takes 2 us to cross zero after the up step: after a 30 dB step with 20 mV of offset
-the output and the Gm pair are saturated and the loop only slews (the coarse stage's X falls
-by 40 to 80 mV/us in the step back), and whatever the loop gains at low Miller gain is lost
-at the restore. The window only delays the restore, which
-is why it stays at 200 ns.
+**Recorded runs** (typical, not in CI). ``make settling-offsets`` runs the bench with 0 and
+5 mV of input offset, and ``make settling-long-window`` builds the sequencer with a low-gain
+window of 40 cycles (2 us) in place of 4 into its own build folder and steps at 12.025 us.
+Runs of 2026-12-23, figures in us and mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Run
+     - settle up
+     - settle down
+     - end error up
+     - end error down
+     - drift up
+   * - 0 mV, schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0 mV, extracted core
+     - 0.31
+     - 0.31
+     - -0.02
+     - -0.01
+     - 0.00
+   * - 5 mV, schematic
+     - 1.29
+     - 0.31
+     - -1.44
+     - 0.34
+     - -0.01
+   * - 5 mV, extracted core
+     - 1.31
+     - 0.33
+     - -1.50
+     - 0.34
+     - 0.12
+   * - long window, schematic
+     - 5.64
+     - 2.60
+     - -2.42
+     - 0.70
+     - not printed
+   * - long window, extracted core
+     - 16.59
+     - 2.60
+     - 7.12
+     - 0.65
+     - 14.27
+
+With 0 mV on the schematic the two halves of the channel are equal, so every figure is exactly
+zero. The drawn core is not quite symmetric (its p side carries up to 60 fF more, see the
+layout notes), so the step itself now moves the output for 0.3 us.
+
+In the longer window the output stays near -0.66 V for the whole 2 us after the step back and
+takes 2 us to cross zero after the up step: after a 30 dB step with 20 mV of offset the output
+and the Gm pair are saturated and the loop only slews (the coarse stage's X falls by 40 to
+80 mV/us in the step back), and whatever the loop gains at low Miller gain is lost at the
+restore. The window only delays the restore, which is why it stays at 200 ns. With the extracted
+core the long window does worse still: when its restore ends at 20.5 us the output steps to
+-48 mV, returns through tracking over the next 8 us and overshoots to +13.5 mV, so the up step
+ends 7.1 mV from its operating point and still drifting. The cause of that step has not been
+analysed; the product's 200 ns window shows no such step in any run.
 
 Tracking range
 --------------

@@ -70,8 +70,12 @@ CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
 SIGNOFF OPEN. The whole run took 13.8 minutes on 8 cores on 2026-12-22, and ended SIGNOFF OPEN.
 
-`make levels` prints the level plan's operating points at typical and slow_cold, and one bench
-runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settling`).
+`make levels` prints the level plan's operating points at the three corners, and one bench
+runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settling`). Records
+too long for CI have targets of their own, and their results are in the design notes:
+`make crossings` (each block's shortest bench at three crossings of process, supply,
+temperature and passives), `make tracking-range` (the high-pass corner against input offset),
+`make settling-offsets` and `make settling-long-window`.
 
 The project needs `signoff`, the sign-off command, on the PATH, together with ngspice 45 (with
 OSDI and d_cosim), Icarus Verilog 13, Python 3 with venv, make, the IHP SG13G2 kit under
