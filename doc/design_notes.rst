@@ -237,7 +237,8 @@ restore. The window only delays the restore, which is why it stays at 200 ns. Wi
 core the long window does worse still: when its restore ends at 20.5 us the output steps to
 -48 mV, returns through tracking over the next 8 us and overshoots to +13.5 mV, so the up step
 ends 7.1 mV from its operating point and still drifting. The cause of that step has not been
-analysed. With the 200 ns window no such step shows at typical, in its five mismatch samples or in the offset runs above.
+analysed. With the 200 ns window no such step shows at typical, in its five mismatch samples
+or in the offset runs above.
 
 Tracking range
 --------------
