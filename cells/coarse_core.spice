@@ -77,10 +77,11 @@ xmfsp21 forcep coarse_hi tapp21 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3
 xmfsn21 forcen coarse_hi tapn21 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * sense switches
-xmssp0 sensep coarse_lo tapp0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmssn0 sensen coarse_lo tapn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmssp21 sensep coarse_hi tapp21 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmssn21 sensen coarse_hi tapn21 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4 um: their Ron adds thermal noise at the op-amp input and a pole with its input capacitance
+xmssp0 sensep coarse_lo tapp0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmssn0 sensen coarse_lo tapn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmssp21 sensep coarse_hi tapp21 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmssn21 sensen coarse_hi tapn21 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * select inverter
 xmip coarse_lo coarse_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -59,6 +59,16 @@ Values moved from the plan
      - 60 and 150 uA per side
      - 2 and 5 units of 30 uA per side
      - Whole instances, because no m= is used on our own subcircuits.
+   * - V-I op-amps
+     - 150 uA each, about 5 nV/rtHz
+     - 190 uA each (80 uA tail, 80u/0.5u pair, 16u/1u mirror loads), 0.57 pF with 2.4 kohm
+     - Input noise at code 42 (see Noise). The loads keep W/L 8 for the pair's headroom at
+       fast_hot.
+   * - Sense switches
+     - not sized
+     - 4 um in the coarse core, 3 um in the fine core
+     - Their on-resistance and the op-amp's input capacitance set a pole in the V-I loop, and
+       the coarse ones added noise at code 42.
 
 Settling
 --------
@@ -391,31 +401,158 @@ the Miller rest level at slow_cold belongs to the corners work.
 Noise
 -----
 
-The noise bench gives 32.9 nV/rtHz at 1 MHz and code 42 at typical (run of 2026-12-22,
-schematic), against the stretch limit of 25. Grouped by block, input-referred:
+The noise bench gives 24.9 nV/rtHz at 1 MHz and code 42 at typical, 22.7 at slow_cold and 26.5
+at fast_hot (signoff sim signoff/lulvga.toml noise, 2026-12-23, schematic with the extracted
+offset loop), against the stretch limit of 25. The same bench on the first-cut op-amp gave 32.6,
+30.3 and 34.1. Grouped by block from the bench's .noise output at typical, input-referred:
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 20 20 20
 
    * - Block
-     - nV/rtHz
-     - Share of the power
+     - First cut (nV/rtHz)
+     - Now (nV/rtHz)
+     - Share of the power now
+   * - Coarse offset loop, all devices
+     - 16.8
+     - 16.8
+     - 46 %
    * - Coarse V-I op-amps, each
      - 18.1
-     - 30 %
-   * - Coarse core (R1, R2, followers, sources)
-     - 10.7
-     - 11 %
-   * - Coarse Miller amplifiers, each
-     - 10.1
-     - 10 %
-   * - Coarse offset loop, other devices
-     - 9.8
-     - 9 %
+     - 11.3
+     - 20 %
+   * - of which the input pair
+     - 13.1
+     - 9.3
+     - 14 %
+   * - of which the mirror load
+     - 12.5
+     - 6.4
+     - 7 %
+   * - Coarse core
+     - 10.6
+     - 8.8
+     - 12 %
+   * - of which the top sources
+     - 6.1
+     - 6.1
+     - 6 %
+   * - of which the R2 centre resistor
+     - 4.6
+     - 4.6
+     - 3 %
+   * - of which the sense switches
+     - 6.8
+     - 3.2
+     - 2 %
    * - Fine stage, all blocks
-     - about 3
+     - 3.0
+     - 2.3
      - 1 %
 
-The V-I op-amps' input pairs and their NMOS loads dominate, each about three times the plan's
-5 nV/rtHz, and the loads still show flicker noise at 1 MHz. The Miller amplifiers' share is
-near the plan's estimate, after the 80 uA tails that the design review asked for.
+The extracted offset loop names its devices by position, so its Miller amplifiers can no longer
+be told apart from the rest of the loop by name. The earlier schematic run gave 10.1 nV/rtHz for
+each Miller amplifier and 9.8 for the other devices.
+
+In the first cut each op-amp's pair devices gave thermal and flicker noise of similar size, and
+the 4u/0.5u mirror loads, with 0.71 of the pair's gm and little area, added almost as much
+again, mostly flicker. The op-amp now runs its pair on an 80 uA tail, which doubles the pair's
+gm, and the loads have four times the area at the same W/L (16u/1u), so their flicker noise falls
+and their gm stays near 0.74 of the pair's. The loads' W/L cannot fall, because the pair
+devices keep only 0.14 to 0.17 V of Vsd margin at fast_hot. The larger loads slow the mirror
+pole, so the output stage went to 150 uA, and Cc to 0.54 pF with a 2.4 kohm zero resistor,
+which keeps the compensation zero near its old place. The four op-amps now draw 240 uA each.
+The sense switches are wider (4 um in the coarse core, 3 um in the fine core). Their
+on-resistance and the op-amp's input capacitance made a pole that cost the V-I loop about 17
+degrees at slow_cold, and in the coarse stage each switch added 4.8 nV/rtHz at code 42.
+
+The change was checked with these benches, each run once per corner on 2026-12-23 on the
+schematic with the extracted offset loop. The first-cut margins at typical and fast_hot and its
+bandwidths at typical and fast_hot come from copies of the bench decks with the first-cut cells
+put back (the vi_loop copy with its in-phase cases only, which were the worst in every run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - noise, nV/rtHz, first cut
+     - 32.6
+     - 30.3
+     - 34.1
+   * - noise, nV/rtHz, now
+     - 24.9
+     - 22.7
+     - 26.5
+   * - vi_loop margin, degrees, first cut
+     - 54.9
+     - 50.6
+     - 51.3
+   * - vi_loop margin, degrees, now
+     - 55.1
+     - 54.0
+     - 51.4
+   * - bandwidth at code 42, MHz, first cut
+     - 31.8
+     - 24.7
+     - 41.9
+   * - bandwidth at code 42, MHz, now
+     - 30.5
+     - 23.0
+     - 40.9
+   * - HD3, worst code, dBc, now
+     - not run
+     - -47.7
+     - -56.5
+   * - cmfb_loop margin, degrees, now
+     - not run
+     - 56.3
+     - not run
+   * - power, mW, now
+     - 4.16
+     - not run
+     - not run
+
+gain_steps gives steps of 0.960 to 0.995 dB at typical and @GS_FH@ at fast_hot, from the deck
+copies. At slow_cold (signoff sim signoff/lulvga.toml gain_steps) the rows had no figure: 8 of
+the 43 operating points failed, with gmin and source stepping both giving up, and the bench
+stops there because it deselects the transient fallback. This does not come from the new
+op-amp. The deck copy with the first-cut op-amp and sense switches put back lost 5 of its 43
+operating points, and the present op-amp with a 100 uA output stage lost 4. The slow_cold
+gain_steps run stays open.
+
+The worst V-I margin is still in-phase at the fine stage and code 42, now at fast_hot (51.4
+degrees, against 50.6 at slow_cold before), where the crossover is near 186 MHz. Cc sets both
+the margin and the bandwidth at slow_cold: a higher margin gives less peaking in the two cascaded
+V-I loops, and the channel's bandwidth at code 42 falls with it (0.60 pF gave 53.6 degrees at
+slow_cold but 21.7 MHz).
+
+The coarse offset loop is now the largest block, and at fast_hot it gives 18.4 of the 26.5
+nV/rtHz. With the op-amps silent the channel would still give 19.1 nV/rtHz at typical and 20.9
+at fast_hot. Reaching 25 at fast_hot would take each coarse op-amp down to about 9.7 nV/rtHz
+from 11.5 there, or a quieter offset loop, which is the drawn cell and was left alone here.
+
+**Attempts on the way.** These ran from copies of the noise, vi_loop, channel_ac and gain_steps
+decks with the candidate op-amp in place.
+
+1. The first-cut op-amp doubled as a whole (tail, pair and loads twice as wide, Cc twice the
+   area, Rz halved), with the sense switches left at 1 um: 27.0 nV/rtHz at typical, but 37.9
+   degrees at slow_cold. Halving Rz moved the compensation zero from about 160 to about 220
+   MHz, because 1/gm of the output device does not scale, and the doubled input capacitance
+   pulled the sense-switch pole down. Rz must keep Cc·(Rz - 1/gm) and the sense switches
+   must be wider.
+2. Longer mirror loads (4u/2u) with an 80 uA tail and a 160 um pair: 22.5 nV/rtHz, but the
+   mirror side's Vgs rose by almost 0.2 V, the mirror-side pair device left saturation at typical and
+   fast_hot, and the margin at slow_cold was 29.8 degrees. The loads' W/L is set by the pair's
+   headroom, and only their area can grow.
+3. A 120 um pair, nearer weak inversion: 23.8 nV/rtHz at typical and 25.4 at fast_hot. With Cc
+   at 0.73 pF it kept 53.3 degrees at slow_cold, and with 0.66 pF and a 150 uA output stage the
+   bandwidth at slow_cold and code 42 fell to 21.4 MHz. One nV/rtHz was not worth most of the
+   bandwidth margin, and fast_hot stayed above 25.
+4. The present op-amp with its first-cut 100 uA output stage and Cc at 0.57 pF: 51.3 degrees
+   at slow_cold but 48.7 at fast_hot, where the fourfold mirror-load area costs phase near the
+   175 MHz crossover. The 150 uA output stage brought fast_hot to 51.4 degrees.
