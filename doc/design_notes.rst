@@ -509,11 +509,15 @@ put back (the vi_loop copy with its in-phase cases only, which were the worst in
      - -47.7
      - -56.5
    * - cmfb_loop margin, degrees, now
-     - not run
+     - 55.8
      - 56.3
-     - not run
+     - 56.2
    * - power, mW, now
      - 4.16
+     - not run
+     - not run
+   * - power_up Miller room, V, now
+     - 0.60
      - not run
      - not run
 
