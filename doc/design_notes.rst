@@ -678,11 +678,9 @@ put back (the vi_loop copy with its in-phase cases only, which were the worst in
      - not run
 
 gain_steps gives steps of 0.960 to 0.995 dB at typical and 0.938 to 0.998 dB at fast_hot,
-from the deck copies. At slow_cold (signoff sim signoff/lulvga.toml gain_steps) both rows were
-not measured. Of the 43 operating points 8 failed, with gmin and source stepping both giving up,
-and the bench deselects the transient fallback. The failures are not new. The deck copy with the
-first-cut op-amp and sense switches put back lost 5 of its 43 operating points, and the present
-op-amp with a 100 uA output stage lost 4. The slow_cold gain_steps run stays open.
+from the deck copies. At slow_cold 8 of the 43 operating points first failed, as they had before
+the change; with the 1 Gohm node shunt (see Design failures) all 43 converge and the steps are
+0.988 to 0.997 dB (signoff sim signoff/lulvga.toml gain_steps --corner slow_cold, 2026-12-23).
 
 The worst V-I margin is still in-phase at the fine stage and code 42, now at fast_hot (51.4
 degrees, against 50.6 at slow_cold before), where the crossover is near 186 MHz. Cc sets both
