@@ -41,7 +41,7 @@ Values moved from the plan
      - A Vdsat of 0.14 V at typical (0.18 V at fast_hot) leaves the fold node room at fast_hot.
    * - Miller output level
      - near mid-supply
-     - 0.59 V at typical, 0.53 V at slow_cold, 0.66 V at fast_hot (extracted core)
+     - 0.60 V at typical, 0.55 V at slow_cold, 0.67 V at fast_hot (extracted core)
      - A matched sink on each inverting input lifts Y above X by I·Rf. The sink current is
        (vdd - Vlift)/(2 Rrep), so Y follows vdd/2. An earlier common-mode loop latched (see
        below).
@@ -422,13 +422,22 @@ to other codes. KLU in place of Sparse 1.3 failed 9 other codes, and nodesets on
 outputs, a gmin of 1e-10 and 1000 iterations each cured some codes and not others. In every
 failing case the Newton iteration stalled at the coarse stage's sense nodes while the sources
 were stepped near zero, where every switch and keeper is off and the node reaches ground only
-through gmin. A 1 Gohm shunt from every node to ground (ngspice's rshunt, in every
-configuration's options) stands in for the junction leakage of a real node, which is of this
-order at room temperature and vanishes from the models at -40 C. It draws at most 1.3 nA. At typical it moves the
-bandwidth at code 42 from 31.80 to 31.77 MHz and the high-pass corner from 7.492 to 7.496 kHz. With it all 43 codes converge at slow_cold in one
-run (``signoff sim signoff/lulvga.toml gain_steps --corner slow_cold``, 2026-12-23, extracted
-offset loop), and so did four failing codes run alone, two with each solver. The 10 Mohm
-shunt tried above came before the bias leaker.
+through gmin. A shunt from every node to ground (ngspice's rshunt) gives such nodes a path.
+At 1 Gohm all 43 codes converged at slow_cold, and so did four failing codes run alone, two
+with each solver. The 10 Mohm shunt tried above came before the bias leaker.
+
+The shunt is not free, because X reaches the output only through the 1 Mohm sense string. At
+1 Gohm the shunts on the string and at X pulled X's common mode down by 14 mV at code 35,
+which moved the Miller outputs by 25 mV, and after the restore window of the settling bench
+the output swung to -75 mV (-116 mV in one mismatch sample) and crept back over 15 us, so
+settling_typical read 14.8 us. Without the shunt the same run stays within 3.8 mV of its end
+value after the restore. At 100 Gohm and 1 Tohm gain_steps lost 6 and 14 codes at slow_cold,
+and at 10 Gohm all 43 converge (``signoff sim signoff/lulvga.toml gain_steps --corner
+slow_cold``, 2026-12-23, extracted offset loop, steps 0.988 to 0.997 dB). The benches that
+start from an operating point and judge small signals or levels (gain_steps, channel_ac, noise,
+distortion, vi_loop, cmfb_loop, miller_amp, offset_loop, levels, tracking_range and power) now
+carry a 10 Gohm shunt, which by scaling shifts X's common mode by about 1.4 mV. The settling, offset and
+power_up benches judge the offset loop's own slow settling and carry none.
 
 The offset and settling benches keep their own transients for the case where an operating
 point falls back: the offset bench restores and then tracks for 10 us each and prints the drift
@@ -475,12 +484,12 @@ within 10 mV.
      - margin
      - Bound
    * - Stage input, sense tap
-     - 0.289
-     - 0.139
-     - 0.289
-     - 0.139
-     - 0.289
-     - 0.139
+     - 0.291
+     - 0.141
+     - 0.291
+     - 0.141
+     - 0.291
+     - 0.141
      - follower sink 0.15 V
    * - Op-amp input, high side
      - 0.290
@@ -491,68 +500,70 @@ within 10 mV.
      - 0.380
      - Vin + 0.65 V to the supply
    * - Follower gate
-     - 0.600
-     - 0.480
-     - 0.670
-     - 0.290
-     - 0.540
-     - 0.660
+     - 0.602
+     - 0.478
+     - 0.672
+     - 0.288
+     - 0.543
+     - 0.657
      - supply - 0.12 V
    * - Core node, high side
      - 0.704
      - 0.346
-     - 0.770
-     - 0.160
+     - 0.771
+     - 0.159
      - 0.664
      - 0.506
      - top PMOS 0.15 V
    * - Core node, low side
      - 0.704
      - 0.304
-     - 0.770
-     - 0.370
+     - 0.771
+     - 0.371
      - 0.664
      - 0.264
      - injector 0.4 V
    * - Fold node
      - 0.202
-     - 0.118
+     - 0.130
      - 0.164
-     - 0.215
+     - 0.232
      - 0.246
-     - 0.024
+     - 0.032
      - Gm pair Vsd 0.45 V
    * - Buffer output, X
-     - 0.292
-     - 0.142
+     - 0.293
+     - 0.143
      - 0.301
      - 0.151
      - 0.295
      - 0.145
      - buffer sink 0.15 V
    * - Miller output, low side
-     - 0.589
-     - 0.089
-     - 0.528
-     - 0.028
-     - 0.657
-     - 0.157
+     - 0.603
+     - 0.103
+     - 0.548
+     - 0.048
+     - 0.666
+     - 0.166
      - rest - 0.4 V, 0.1 V from ground
    * - Miller output, high side
-     - 0.589
-     - 0.111
-     - 0.528
-     - 0.052
-     - 0.657
-     - 0.163
+     - 0.603
+     - 0.097
+     - 0.548
+     - 0.032
+     - 0.666
+     - 0.154
      - rest + 0.4 V, 0.1 V from the supply
 
-The Gm pair's tail sits at 0.770, 0.829 and 0.720 V. Every margin is positive at every corner.
-The thinnest are the fold node at fast_hot (24 mV to the Gm pair's Vsd bound, and still about
-60 mV above the return sinks' Vdsat) and the Miller output at slow_cold, which rests 12 mV
-below vdd/2, so the planned ±0.4 V swing keeps 28 mV to the 0.1 V bound on the low side. The
-Miller input range, the output's room to 0.1 V from the nearer rail over the measured gain
-(88, 88 and 86), is ±11.1, ±9.8 and ±13.0 mV at X against the ±8 mV that the plan asks.
+The Gm pair's tail sits at 0.782, 0.846 and 0.728 V. Every margin is positive at every corner.
+The thinnest are the fold node at fast_hot (32 mV to the Gm pair's Vsd bound, and still about
+60 mV above the return sinks' Vdsat) and the Miller output at slow_cold, which rests 8 mV above
+vdd/2, so the planned ±0.4 V swing keeps 32 mV to the 0.1 V bound on the high side. The Miller
+input range, the output's room to 0.1 V from the nearer rail over the measured gain (88, 88
+and 86), is ±11.3, ±9.9 and ±12.9 mV at X against the ±8 mV that the plan asks. These levels
+carry the 10 Gohm node shunt of the levels bench; with 1 Gohm the Miller outputs had rested
+11 to 14 mV lower.
 
 Noise
 -----
@@ -679,7 +690,7 @@ put back (the vi_loop copy with its in-phase cases only, which were the worst in
 
 gain_steps gives steps of 0.960 to 0.995 dB at typical and 0.938 to 0.998 dB at fast_hot,
 from the deck copies. At slow_cold 8 of the 43 operating points first failed, as they had before
-the change; with the 1 Gohm node shunt (see Design failures) all 43 converge and the steps are
+the change; with a node shunt (see Design failures) all 43 converge and the steps are
 0.988 to 0.997 dB (signoff sim signoff/lulvga.toml gain_steps --corner slow_cold, 2026-12-23).
 
 The worst V-I margin is still in-phase at the fine stage and code 42, now at fast_hot (51.4

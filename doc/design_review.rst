@@ -94,7 +94,7 @@ plan as written.
      - A matched sink on each inverting input draws about 6 uA through Rf and lifts Y by about
        0.31 V in both gain modes. The sink current follows the supply, so Y rests near vdd/2 at
        every corner (F6 below).
-     - ``make levels`` prints the Miller input range (±9.8 mV at slow_cold); the
+     - ``make levels`` prints the Miller input range (±9.9 mV at slow_cold); the
        highpass_corner_mismatch row
    * - DR9
      - The Miller amplifier's margin is planned in its Rf/Rg network alone, but C1 returns Y
@@ -123,10 +123,11 @@ numbered F1 to F7.
      - figures not trustworthy
      - A rhigh leaker keeps the bias's pbias diode conducting while ngspice steps gmin and the
        sources, weak NMOS keepers hold the fine stage's sense nodes and outer taps until a tap
-       is selected, and every simulation puts 1 Gohm from each node to ground, which stands in
-       for the junction leakage that vanishes at -40 C. The static benches deselect the
-       fallback, so an operating point that fails also fails its row. The offset and settling
-       benches settle the loops in a transient of their own where the fallback would run.
+       is selected, and the benches that judge small signals or levels put 10 Gohm from each
+       node to ground, which converges every code at slow_cold and, by scaling, moves X's common mode by
+       about 1.4 mV. The static benches deselect the fallback, so an operating point that
+       fails also fails its row. The offset and settling benches settle the loops in a
+       transient of their own where the fallback would run.
      - every bench with an operating point; the whole run's notes
    * - F2
      - A state with both Miller outputs near 0.05 V was found by an operating point with the
@@ -165,9 +166,9 @@ numbered F1 to F7.
        side lost 54 mV of swing and the input range fell to ±8.7 mV.
      - margin
      - The sinks mirror (vdd - Vlift)/Rrep from a resistor of Rf's own rppd into a diode near
-       weak inversion, so Y - X = 0.32 (vdd - Vlift). With the extracted core Y rests at 0.589,
-       0.528 and 0.657 V at typical, slow_cold and fast_hot, within 12 mV of vdd/2, and the
-       input range is ±9.8 mV at slow_cold.
+       weak inversion, so Y - X = 0.32 (vdd - Vlift). With the extracted core Y rests at 0.603,
+       0.548 and 0.666 V at typical, slow_cold and fast_hot, within 8 mV of vdd/2, and the
+       input range is ±9.9 mV at slow_cold.
      - ``make levels`` (Miller rest level and range at each corner)
    * - F7
      - The fold node sat at 0.332 V at typical, 2 mV inside the Gm pair's 0.45 V Vsd bound,
@@ -175,6 +176,6 @@ numbered F1 to F7.
      - margin
      - The common-gate bias resistor went from 30 to 15.6 kohm, and the return sinks from
        l=4u to l=2u so their Vdsat leaves room beneath. With the extracted core the fold node
-       sits at 0.202, 0.164 and 0.246 V, with 118, 215 and 24 mV to the bound and about 60 mV
+       sits at 0.202, 0.164 and 0.246 V, with 130, 232 and 32 mV to the bound and about 60 mV
        above the sinks' Vdsat.
      - ``make levels`` (fold node and its margin at each corner)

@@ -61,8 +61,7 @@ it has none, on its track (Metal2).
 Figures
 -------
 
-From ``signoff run signoff/offset_loop.toml`` (2026-12-23, 50 seconds on 8 cores, with the 1 Gohm
-node shunt of the design notes):
+From ``signoff run signoff/offset_loop.toml`` (2026-12-23, 50 seconds on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +73,8 @@ node shunt of the design notes):
      - fast_hot
    * - Offset loop phase margin, extracted (at least 45 deg)
      - 83.4 deg
-     - 88.2 deg
-     - 80.1 deg
+     - 88.3 deg
+     - 80.2 deg
 
 The block is 196.5 um by 220.0 um (43,240 um²). DRC finds no error and LVS matches. Magic
 extracts 3.7 pF of wiring capacitance in all, coupling included. The nets that had estimated
@@ -85,10 +84,8 @@ against 20 to 60 fF estimated. The p side carries up to 60 fF more than the n si
 because its devices sit further left and its tracks and straps run further to the spines.
 The phase margin still holds with a wide margin.
 
-With the extracted core in every channel bench, channel_ac at typical gives 31.77 MHz of
-bandwidth and a 7.50 kHz high-pass corner at code 42 (7.27 to 7.98 kHz over 10 mismatch
-samples, ``signoff sim signoff/lulvga.toml channel_ac --corner typical`` of 2026-12-23). No log
-of either run shows ngspice's transient operating point.
+Every channel bench simulates the extracted core; the README's results come from the whole
+run. No log of the block's run shows ngspice's transient operating point.
 
 Open points
 -----------
