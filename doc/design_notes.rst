@@ -96,8 +96,8 @@ the other step's target, and the bench prints its drift over the 5 us before the
 (hold_drift_code5_mv, hold_drift_code35_mv).
 
 From ``signoff sim signoff/lulvga.toml settling --corner typical`` of 2026-12-23, with the
-offset loop extracted from its layout, at typical and its five mismatch samples (figures in us
-and mV):
+offset loop extracted from its layout and the quieter V-I op-amp, at typical and its five
+mismatch samples (figures in us and mV):
 
 .. list-table::
    :header-rows: 1
@@ -118,45 +118,46 @@ and mV):
      - -2.36
      - 1.04
    * - sample 1
-     - 4.05
-     - 1.29
-     - 0.45
-     - 0.01
-     - -3.82
-     - 1.10
+     - 4.00
+     - 1.39
+     - 0.39
+     - 0.02
+     - -3.10
+     - 1.08
    * - sample 2
-     - 3.07
-     - 1.66
-     - -0.09
-     - 0.05
-     - -1.14
-     - 0.95
+     - 3.66
+     - 1.53
+     - 0.14
+     - 0.03
+     - -1.94
+     - 1.03
    * - sample 3
-     - 3.96
-     - 1.40
-     - 0.41
-     - 0.05
-     - -3.60
-     - 1.01
-   * - sample 4
-     - 2.57
-     - 1.72
-     - -0.31
-     - 0.07
-     - -0.82
-     - 0.92
-   * - sample 5
-     - 3.86
-     - 1.56
-     - 0.34
+     - 3.87
+     - 1.48
+     - 0.24
      - 0.06
-     - -3.13
-     - 1.01
+     - -2.78
+     - 0.99
+   * - sample 4
+     - 3.44
+     - 1.54
+     - -0.25
+     - 0.05
+     - -1.79
+     - 1.08
+   * - sample 5
+     - 3.82
+     - 1.57
+     - 0.15
+     - 0.07
+     - -2.64
+     - 1.02
 
-settling_typical and settling_mismatch are met with at least 5.9 us to spare. After the up step
-the output peaks at 520 to 535 mV within the first microsecond in every run, is back within the
-10 mV band after 2.6 to 4.1 us, and stays 0.8 to 3.8 mV from its operating point to the end of
-the window. On the schematic (before the layout) the same runs gave 1.34 to 3.97 us.
+settling_typical and settling_mismatch are met with at least 6 us to spare. After the up step
+the output peaks at 516 to 539 mV within the first microsecond in every run, is back within the
+10 mV band after 3.4 to 4.0 us, and after the restore window stays between -3.3 and +6.3 mV. No
+log shows the transient fallback. On the schematic (before the layout) the same runs gave 1.34
+to 3.97 us.
 
 **Why the end points differ from the operating point.** The restore window ends before the
 fine stage's restore has finished. After the up step the fine stage's X enters the restore at
