@@ -256,10 +256,10 @@ Tracking range
 
 ``make tracking-range`` takes the channel's operating point and its response with a
 differential offset of 0 to 20 mV at the input, at codes 0 and 42 and at each corner, and prints
-each stage's X and Miller outputs. Run of 2026-12-23, extracted offset loop (records/records.toml,
-bench tracking_range); every operating point converged without the transient fallback. At
-code 0 the coarse stage's X stays below 1.6 mV at every offset, and the corner does not move
-(7.51, 4.46 and 13.68 kHz). At code 42:
+each stage's X and Miller outputs. Run of 2026-12-23, extracted offset loop and 10 Gohm node
+shunt (records/records.toml, bench tracking_range); every operating point converged without the
+transient fallback. At code 0 the coarse stage's X stays below 1.6 mV at every offset, and the
+corner does not move (7.51, 4.47 and 13.69 kHz). At code 42:
 
 .. list-table::
    :header-rows: 1
@@ -273,45 +273,45 @@ code 0 the coarse stage's X stays below 1.6 mV at every offset, and the corner d
      - fast_hot corner
      - coarse X
    * - 0 mV
-     - 7.50
+     - 7.49
      - 0.0
-     - 4.45
+     - 4.46
      - 0.0
-     - 13.65
+     - 13.66
      - 0.0
    * - 5 mV
-     - 7.52
+     - 7.51
      - 4.0
      - 4.46
      - 4.2
      - 13.71
      - 3.7
    * - 10 mV
-     - 7.63
+     - 7.62
      - 8.0
-     - 4.52
+     - 4.53
      - 8.5
-     - 13.99
+     - 13.97
      - 7.4
    * - 13 mV
-     - 8.82
+     - 8.60
      - 10.4
-     - 6.84
-     - 11.0
-     - 15.00
+     - 6.18
+     - 11.1
+     - 14.83
      - 9.7
    * - 20 mV
-     - 37.7
+     - 32.5
      - 16.0
-     - 34.9
+     - 50.4
      - 17.1
-     - 40.4
+     - 37.2
      - 14.9
 
 Up to 10 mV of input offset both Miller amplifiers stay linear at every corner and the corner
-moves by less than 3 %. At 13 mV the low Miller output of each stage comes within 0.07 to
-0.34 V of ground and the corner starts to rise. At 20 mV the low outputs sit 0.02 to 0.08 V
-above ground at typical and slow_cold, and the corner of 35 to 40 kHz is outside the 4 to
+moves by less than 2 %. At 13 mV the low Miller output of each stage comes within 0.08 to
+0.36 V of ground and the corner starts to rise. At 20 mV the low outputs sit 0.03 to 0.09 V
+above ground at typical and slow_cold, and the corner of 32 to 50 kHz is outside the 4 to
 20 kHz of the specification. The datasheet can therefore state a tracking range of ±10 mV of
 input offset at code 42, the ±8 mV at X of the plan with margin.
 
