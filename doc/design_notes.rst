@@ -309,7 +309,7 @@ corner does not move (7.51, 4.47 and 13.69 kHz). At code 42:
      - 14.9
 
 Up to 10 mV of input offset both Miller amplifiers stay linear at every corner and the corner
-moves by less than 2 %. At 13 mV the low Miller output of each stage comes within 0.08 to
+moves by at most 2.3 %. At 13 mV the low Miller output of each stage comes within 0.08 to
 0.36 V of ground and the corner starts to rise. At 20 mV the low outputs sit 0.03 to 0.09 V
 above ground at typical and slow_cold, and the corner of 32 to 50 kHz is outside the 4 to
 20 kHz of the specification. The datasheet can therefore state a tracking range of ±10 mV of
