@@ -251,6 +251,57 @@ ends 7.1 mV from its operating point and still drifting. The cause of that step 
 analysed. With the 200 ns window no such step shows at typical, in its five mismatch samples
 or in the offset runs above.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at three crossings outside the
+specification's corners (records/crossings.toml, held to the same bars as the rows): ff
+transistors at 1.08 V and 85 C (fast_low_hot), ss transistors with fast passives (res and cap
+bcs, 1.2 V, 27 C, slow_fast_passives), and ff transistors with slow passives (res and cap wcs,
+fast_slow_passives). Run of 2026-12-23 with the extracted offset loop and the quieter V-I
+op-amp; every row is met and no log shows the transient fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - fast_low_hot
+     - slow_fast_passives
+     - fast_slow_passives
+   * - V-I loop margin (deg)
+     - 54.2
+     - 47.9
+     - 61.2
+   * - CMFB loop margin (deg)
+     - 57.6
+     - 57.1
+     - 55.0
+   * - Miller amplifier margin (deg)
+     - 83.7
+     - 80.4
+     - 80.7
+   * - Offset loop margin (deg)
+     - 90.1
+     - 79.9
+     - 91.0
+   * - Bias start-up (us)
+     - 0.98
+     - 0.98
+     - 0.96
+   * - Bandwidth, code 0 / 42 (MHz)
+     - 248 / 29.0
+     - 303 / 37.8
+     - 224 / 25.7
+   * - High-pass corner, code 0 / 42 (kHz)
+     - 8.33 / 8.31
+     - 10.58 / 10.57
+     - 5.72 / 5.70
+
+The V-I loop is the tightest block: with slow transistors and fast passives it keeps 2.9
+degrees above the 45 degree bar. Fast passives make R2 and R1 smaller, so the loop's gain and
+crossover rise while the slow op-amp's poles stay put. No block needed mending.
+
 Tracking range
 --------------
 
