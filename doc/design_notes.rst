@@ -299,8 +299,9 @@ op-amp; every row is met and no log shows the transient fallback.
      - 5.72 / 5.70
 
 The V-I loop is the tightest block: with slow transistors and fast passives it keeps 2.9
-degrees above the 45 degree bar. Fast passives make R2 and R1 smaller, so the loop's gain and
-crossover rise while the slow op-amp's poles stay put. No block needed mending.
+degrees above the 45 degree bar, against 51.4 degrees at the worst of the specification's
+corners. The run does not separate the passives' share from the transistors'. No block needed
+mending.
 
 Tracking range
 --------------
