@@ -22,11 +22,11 @@ and, after each change, runs the low-gain and restore windows of the offset loop
   bias (beta multiplier with start-up) feeds both stages
 ```
 
-Every block is a first cut on transistors (sg13_lv MOS, rppd, rsil and rhigh resistors, cmim),
-simulated from its schematic with estimated wire loads, except the offset loop. That one is
-drawn (43,240 um²), and the benches simulate its extracted layout. The miller_amp bench is
-the exception, since it breaks the amplifiers' loops in a copy of the schematic. The offset
-loop layout notes in doc/ describe the drawing.
+Every block is on transistors (sg13_lv MOS, rppd, rsil and rhigh resistors, cmim). The offset
+loop with its two Miller amplifiers is drawn (43,240 um², see the layout notes), and every channel
+bench simulates its extracted layout (capacitance only). The other blocks are schematics with
+estimated wire loads. The miller_amp bench is the one exception, since it breaks the
+amplifiers' loops in a generated copy of the offset loop's schematic.
 
 ## Results
 
@@ -56,7 +56,7 @@ the typical, slow_cold and fast_hot corners and the mismatch samples that each r
 
 The model, the sequencer's self-checking testbench, its reset test and its OpenROAD flow are not
 built yet. signoff/pending lists every row that is not met or not built, with its reason, and
-doc/design_notes.rst keeps the design failures, the levels and the noise contributions.
+the design notes keep the design failures, the levels, the noise contributions and the records.
 
 ## Commands
 
