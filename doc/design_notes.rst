@@ -187,7 +187,7 @@ coarse stage's tracking mode; only the step back to code 5, where the coarse sta
 **Recorded runs** (typical, not in CI). ``make settling-offsets`` runs the bench with 0 and
 5 mV of input offset, and ``make settling-long-window`` builds the sequencer with a low-gain
 window of 40 cycles (2 us) in place of 4 into its own build folder and steps at 12.025 us.
-Runs of 2026-12-23, figures in us and mV:
+Runs of 2026-12-23, the extracted-core rows with the quieter V-I op-amp, figures in us and mV:
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +208,9 @@ Runs of 2026-12-23, figures in us and mV:
    * - 0 mV, extracted core
      - 0.31
      - 0.31
-     - -0.02
-     - -0.01
+     - -0.00
      - 0.00
+     - -0.00
    * - 5 mV, schematic
      - 1.29
      - 0.31
@@ -220,9 +220,9 @@ Runs of 2026-12-23, figures in us and mV:
    * - 5 mV, extracted core
      - 1.31
      - 0.33
-     - -1.50
-     - 0.34
-     - 0.12
+     - -1.47
+     - 0.35
+     - -0.01
    * - long window, schematic
      - 5.64
      - 2.60
@@ -230,11 +230,11 @@ Runs of 2026-12-23, figures in us and mV:
      - 0.70
      - not printed
    * - long window, extracted core
-     - 16.59
-     - 2.60
-     - 7.12
-     - 0.65
-     - 14.27
+     - 5.67
+     - 2.58
+     - -2.58
+     - 0.71
+     - 0.03
 
 With 0 mV on the schematic the two halves of the channel are equal, so every figure is exactly
 zero. The drawn core is not quite symmetric (its p side carries up to 60 fF more, see the
@@ -244,12 +244,9 @@ In the longer window the output stays near -0.66 V for the whole 2 us after the 
 takes 2 us to cross zero after the up step: after a 30 dB step with 20 mV of offset the output
 and the Gm pair are saturated and the loop only slews (the coarse stage's X falls by 40 to
 80 mV/us in the step back), and whatever the loop gains at low Miller gain is lost at the
-restore. The window only delays the restore, which is why it stays at 200 ns. With the extracted
-core the long window does worse still: when its restore ends at 20.5 us the output steps to
--48 mV, returns through tracking over the next 8 us and overshoots to +13.5 mV, so the up step
-ends 7.1 mV from its operating point and still drifting. The cause of that step has not been
-analysed. With the 200 ns window no such step shows at typical, in its five mismatch samples
-or in the offset runs above.
+restore. The window only delays the restore, which is why it stays at 200 ns. A first run of
+the long window with the extracted core read 16.6 us, with a step to -48 mV when the restore
+ended. It carried the 1 Gohm node shunt (see Design failures), and without it the step is gone.
 
 Crossings
 ---------
