@@ -30,29 +30,36 @@ amplifiers' loops in a generated copy of the offset loop's schematic.
 
 ## Results
 
-From the whole run `signoff run signoff/lulvga.toml` of 2026-12-22, on the schematic, worst over
-the typical, slow_cold and fast_hot corners and the mismatch samples that each row asks for.
+From the whole run `signoff run signoff/lulvga.toml` of 2026-12-23 in CI, worst over the
+typical, slow_cold and fast_hot corners and the mismatch samples that each row asks for. Every
+figure comes from the channel with its offset loops extracted from the drawn layout and the
+other blocks on their schematics.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Smallest gain step | at least 0.7 dB | 0.988 dB | fast_hot | met |
-| Largest gain step | at most 1.3 dB | 1.022 dB | slow_cold | met |
-| Bandwidth, codes 0 and 42 | at least 20 MHz | 24.2 MHz | slow_cold, code 42 | met |
-| High-pass corner, codes 0 and 42 | 4 to 20 kHz | 4.60 to 13.5 kHz | slow_cold, code 42 | met |
-| High-pass corner over mismatch | 4 to 20 kHz | 7.61 to 8.12 kHz | typical, 10 samples | met |
-| Settling at typical | at most 10 us | 3.19 us | typical | met |
-| Settling | at most 10 us | 6.92 us | slow_cold | met |
-| Settling over mismatch | at most 10 us | 13.1 us | typical, sample 3 of 5 | missed |
-| Residual offset, code 42 | at most 20 mV | 9.86 mV | slow_cold, sample 20 of 20 | met |
-| HD3, codes 0 and 42 | at most -40 dBc | -39.5 dBc | fast_hot, code 0 | missed |
-| Power | at most 7 mW | 3.79 mW | typical | met |
-| V-I loop phase margin | at least 45 deg | 52.1 deg | fast_hot | met |
-| CMFB loop phase margin | at least 45 deg | 53.7 deg | typical | met |
-| Miller amplifier phase margin | at least 45 deg | 80.3 deg | fast_hot | met |
-| Offset loop phase margin | at least 45 deg | 83.4 deg | fast_hot | met |
-| Bias start-up | at most 10 us | 1.07 us | slow_cold | met |
-| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 34.4 nV/rtHz | fast_hot | missed |
-| HD3 (stretch) | at most -50 dBc | -39.5 dBc | fast_hot, code 0 | missed |
+| Smallest gain step | at least 0.7 dB | 0.938 dB | fast_hot | met |
+| Largest gain step | at most 1.3 dB | 0.998 dB | fast_hot | met |
+| Bandwidth, codes 0 and 42 | at least 20 MHz | 23.0 MHz | slow_cold, code 42 | met |
+| High-pass corner, codes 0 and 42 | 4 to 20 kHz | 4.46 to 13.7 kHz | slow_cold, code 42 | met |
+| High-pass corner over mismatch | 4 to 20 kHz | 7.27 to 7.78 kHz | typical, 10 samples | met |
+| Settling at typical | at most 10 us | 3.79 us | typical | met |
+| Settling | at most 10 us | 19.9 us | slow_cold | missed |
+| Settling over mismatch | at most 10 us | 4.00 us | typical, sample 1 of 5 | met |
+| Residual offset, code 42 | at most 20 mV | 3.48 mV | slow_cold, sample 17 of 20 | met |
+| HD3, codes 0 and 42 | at most -40 dBc | -47.7 dBc | slow_cold, code 42 | met |
+| Power | at most 7 mW | 4.16 mW | typical | met |
+| V-I loop phase margin | at least 45 deg | 51.4 deg | fast_hot | met |
+| CMFB loop phase margin | at least 45 deg | 55.8 deg | typical | met |
+| Miller amplifier phase margin | at least 45 deg | 80.6 deg | fast_hot | met |
+| Offset loop phase margin | at least 45 deg | 80.2 deg | fast_hot | met |
+| Bias start-up | at most 10 us | 0.99 us | slow_cold | met |
+| Input noise at 1 MHz (stretch) | at most 25 nV/rtHz | 26.5 nV/rtHz | fast_hot | missed |
+| HD3 (stretch) | at most -50 dBc | -47.7 dBc | slow_cold, code 42 | missed |
+
+The drawn offset loop signs off on its own in `signoff run signoff/offset_loop.toml`: DRC and
+LVS clean, 43,240 um², and an extracted phase margin of at least 80.2 degrees (fast_hot). The
+miller_amp row is measured on the offset loop's schematic. Settling at slow_cold misses: there
+the fine stage's restore has not finished when its window ends (see the design notes).
 
 The model, the sequencer's self-checking testbench, its reset test and its OpenROAD flow are not
 built yet. signoff/pending lists every row that is not met or not built, with its reason, and
