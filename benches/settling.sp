@@ -10,7 +10,7 @@ lulvga settling: the channel, its sequencer and drivers, one netlist for every r
 *   first, second  gain code before and after the step
 *   step           time of the code change, on a falling clock edge
 *   handover       switches held at the first code from static levels until then; the
-*                  sequencer has run its reset sequence by 7 us
+*                  sequencer has run its reset sequence by 9 us
 *   presettle      sense resistors bypassed from 0 to this time (0: not at all)
 *   offset         differential input offset
 .param bit0_first={floor(first/1) - 2*floor(first/2)} bit0_second={floor(second/1) - 2*floor(second/2)}

@@ -22,7 +22,7 @@ ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted
                     r"^too (few|many) parameters for subcircuit|measure .* failed")
 FALLBACK = "Transient op started"
 
-STEP_TIME = 10.025e-6
+STEP_TIME = 12.025e-6
 HANDOVER_LEAD = 2.025e-6
 SAMPLE = 20e-9
 

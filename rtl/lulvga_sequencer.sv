@@ -9,8 +9,9 @@
 module lulvga_sequencer #(
     // 200 ns at 20 MHz: kept short because the charge moved at low Miller gain is lost at the restore
     parameter int FAST_CYCLES = 4,
-    // 6 us at 20 MHz: two cascaded restores of tau 0.9 us (slow_cold) come within 1 % after 6.6 tau
-    parameter int RESTORE_CYCLES = 120
+    // 8 us at 20 MHz: the fine stage's restore decays with tau up to 2.4 us at typical and slower
+    // at slow_cold, and whatever is left when the bypass opens returns only at the tracking rate
+    parameter int RESTORE_CYCLES = 160
 ) (
     input  logic        clk,
     input  logic        rst_n,

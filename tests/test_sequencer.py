@@ -103,7 +103,8 @@ def windows(trace, first, last):
 
 def test_window_lengths_are_sized(trace):
     assert 2 <= trace.fast <= 8
-    assert 5.0 <= trace.restore * 50e-3 <= 7.0
+    # the fine restore at slow_cold needs about 8 us, and the window must end inside the 10 us settling time
+    assert 7.0 <= trace.restore * 50e-3 <= 9.0
 
 
 def test_no_unknown_output(trace):
