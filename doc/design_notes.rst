@@ -159,6 +159,17 @@ the output peaks at 516 to 539 mV within the first microsecond in every run, is 
 log shows the transient fallback. On the schematic (before the layout) the same runs gave 1.34
 to 3.97 us.
 
+**Settling at slow_cold misses.** In the whole run of 2026-12-23 (CI, extracted core) the up
+step at slow_cold reads 19.9 us, against 3.79 us at typical and 2.16 us at fast_hot. The output
+is within 10 mV of its operating point by the end of the restore window, 6 us after the step,
+but the fine stage's Y is still moving there (0.86 V at 4 us, 0.67 V at 6 us). When the bypass
+opens, the output moves from +0.8 to -5.5 mV, about 12 mV below its operating point, and
+returns only with the tracking time constant, which is about 60 us at slow_cold, so it enters the
+band for good 19.9 us after the step. The step back settles in 2.4 us. The restore at slow_cold
+is slower than the plan's 0.6 us in the same way as at typical (see below), and the row stays
+on the pending list. A first attempt lengthens the restore window from 120 to 160 clock cycles
+(8 us) in a copy of the sequencer, at slow_cold only (recorded below when run).
+
 **Why the end points differ from the operating point.** The restore window ends before the
 fine stage's restore has finished. After the up step the fine stage's X enters the restore at
 about 17 mV, beyond its Miller amplifier's range, so the Miller outputs run to the rails for
