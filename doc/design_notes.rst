@@ -81,7 +81,7 @@ is a command bench (lulvga/settling_bench.py) that runs ngspice four times on on
 for each corner or mismatch sample: an operating point at each code, then one transient per
 step. Each transient starts from the operating point of its first code, holds the switches
 there from static levels until the sequencer has finished its reset sequence, steps the code
-at 10.025 us and runs 22 us past the step. Each step is judged against the operating point
+at 12.025 us and runs 22 us past the step. Each step is judged against the operating point
 of the same netlist at its new code, and the bench prints beside settle_us the end error,
 the drift over the last 5 us of each judged window (drift_up_mv, drift_down_mv) and the
 start error, the distance from the first code's operating point just before the step. The
@@ -97,7 +97,7 @@ the other step's target, and the bench prints its drift over the 5 us before the
 
 From ``signoff sim signoff/lulvga.toml settling --corner typical`` of 2026-12-23, with the
 offset loop extracted from its layout and the quieter V-I op-amp, at typical and its five
-mismatch samples (figures in us and mV):
+mismatch samples, with the first restore window of 6 us (figures in us and mV):
 
 .. list-table::
    :header-rows: 1
@@ -159,19 +159,21 @@ the output peaks at 516 to 539 mV within the first microsecond in every run, is 
 log shows the transient fallback. On the schematic (before the layout) the same runs gave 1.34
 to 3.97 us.
 
-**Settling at slow_cold misses.** In the whole run of 2026-12-23 (CI, extracted core) the up
-step at slow_cold reads 19.9 us, against 3.79 us at typical and 2.16 us at fast_hot. The output
-is within 10 mV of its operating point by the end of the restore window, 6 us after the step,
-but the fine stage's Y is still moving there (0.86 V at 4 us, 0.67 V at 6 us). When the bypass
-opens, the output moves from +0.8 to -5.5 mV, about 12 mV below its operating point, and
-returns only with the tracking time constant, which is about 60 us at slow_cold, so it enters the
-band for good 19.9 us after the step. The step back settles in 2.4 us. The restore at slow_cold
-is slower than the plan's 0.6 us in the same way as at typical (see below), and the row stays
-on the pending list. A first attempt lengthens the restore window from 120 to 160 clock cycles
-(8 us) in a copy of the sequencer, at slow_cold only (recorded below when run).
+**Settling at slow_cold missed, and the restore window went to 8 us.** In the whole run of
+2026-12-23 (CI, extracted core) the up step at slow_cold read 19.9 us, against 3.79 us at
+typical and 2.16 us at fast_hot. The output was within 10 mV of its operating point by the end
+of the 6 us restore window, but the fine stage's Y was still moving there (0.86 V 4 us after the
+step, 0.67 V at 6 us). When the bypass opened, the output moved from +0.8 to -5.5 mV, about
+12 mV below its operating point, and returned only with the tracking time constant, which is
+about 60 us at slow_cold, so it entered the band for good 19.9 us after the step. The window is
+now 160 clock cycles (8 us), which still ends inside the 10 us that the specification allows,
+and the settling bench steps at 12.025 us so that the longer reset sequence has finished. With
+8 us, ``signoff sim`` of the bench (2026-12-23, extracted core, one run each) gives 5.08 us at
+slow_cold with an end error of -4.0 mV, and 3.79 us at typical with -0.33 mV, against -2.36 mV
+with the 6 us window. The whole run's figures are in the README.
 
-**Why the end points differ from the operating point.** The restore window ends before the
-fine stage's restore has finished. After the up step the fine stage's X enters the restore at
+**Why the end points differ from the operating point.** With the first 6 us window the
+restore ended before the fine stage's restore had finished. After the up step the fine stage's X enters the restore at
 about 17 mV, beyond its Miller amplifier's range, so the Miller outputs run to the rails for
 the first 2 us. In both steps the restore then decays with a time constant of 1.1 to 1.7 us
 at code 35 and 1.8 to 2.4 us at code 5 (fitted to the fine stage's Y from 13.5 to 16.2 us,
