@@ -199,8 +199,9 @@ coarse stage's tracking mode; only the step back to code 5, where the coarse sta
 
 **Recorded runs** (typical, not in CI). ``make settling-offsets`` runs the bench with 0 and
 5 mV of input offset, and ``make settling-long-window`` builds the sequencer with a low-gain
-window of 40 cycles (2 us) in place of 4 into its own build folder and steps at 12.025 us.
-Runs of 2026-12-23, the extracted-core rows with the quieter V-I op-amp, figures in us and mV:
+window of 40 cycles (2 us) in place of 4 into its own build folder and steps 2 us later than
+the bench. Runs of 2026-12-23 with the first 6 us restore window, the extracted-core rows with
+the quieter V-I op-amp, figures in us and mV:
 
 .. list-table::
    :header-rows: 1
