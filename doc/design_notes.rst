@@ -506,7 +506,8 @@ power_up benches judge the offset loop's own slow settling and carry none.
 The offset and settling benches keep their own transients for the case where an operating
 point falls back: the offset bench restores and then tracks for 10 us each and prints the drift
 of the tracking half, and the settling bench settles each step run at its first code (see
-Settling). They are the only benches whose logs may show the fallback.
+Settling). They are the only benches whose logs may show the fallback, and in the whole run of
+2026-12-23 only the offset bench's runs used it.
 
 **The noise bench printed no figure.** A one-point noise sweep gives a scalar, which the bench
 indexed. It now takes the mean of the one point.

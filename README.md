@@ -30,7 +30,8 @@ amplifiers' loops in a generated copy of the offset loop's schematic.
 
 ## Results
 
-From the whole run `signoff run signoff/lulvga.toml` of 2026-12-23 in CI, worst over the
+From the whole run `signoff run signoff/lulvga.toml` of 2026-12-23 in CI (.ci/run on a clean
+clone), worst over the
 typical, slow_cold and fast_hot corners and the mismatch samples that each row asks for. Every
 figure comes from the channel with its offset loops extracted from the drawn layout and the
 other blocks on their schematics.
@@ -43,7 +44,7 @@ other blocks on their schematics.
 | High-pass corner, codes 0 and 42 | 4 to 20 kHz | 4.46 to 13.7 kHz | slow_cold, code 42 | met |
 | High-pass corner over mismatch | 4 to 20 kHz | 7.27 to 7.78 kHz | typical, 10 samples | met |
 | Settling at typical | at most 10 us | 3.79 us | typical | met |
-| Settling | at most 10 us | 19.9 us | slow_cold | missed |
+| Settling | at most 10 us | 5.08 us | slow_cold | met |
 | Settling over mismatch | at most 10 us | 4.00 us | typical, sample 1 of 5 | met |
 | Residual offset, code 42 | at most 20 mV | 3.48 mV | slow_cold, sample 17 of 20 | met |
 | HD3, codes 0 and 42 | at most -40 dBc | -47.7 dBc | slow_cold, code 42 | met |
@@ -58,8 +59,9 @@ other blocks on their schematics.
 
 The drawn offset loop signs off on its own in `signoff run signoff/offset_loop.toml`: DRC and
 LVS clean, 43,240 um², and an extracted phase margin of at least 80.2 degrees (fast_hot). The
-miller_amp row is measured on the offset loop's schematic. Settling at slow_cold misses: there
-the fine stage's restore has not finished when its window ends (see the design notes).
+miller_amp row is measured on the offset loop's schematic. The restore window is 8 us, because
+with 6 us the fine stage's restore had not finished at slow_cold and settling read 19.9 us there
+(see the design notes).
 
 The model, the sequencer's self-checking testbench, its reset test and its OpenROAD flow are not
 built yet. signoff/pending lists every row that is not met or not built, with its reason, and
@@ -75,7 +77,9 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
-SIGNOFF OPEN. The whole run took 13.8 minutes on 8 cores on 2026-12-22, and ended SIGNOFF OPEN.
+SIGNOFF OPEN. The whole run took 28.7 minutes on 8 cores on 2026-12-23 and ended SIGNOFF OPEN
+for the channel (the open rows are those of signoff/pending) and SIGNOFF PASS for the drawn
+offset loop.
 
 `make levels` prints the level plan's operating points at the three corners, and one bench
 runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settling`). Records
