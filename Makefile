@@ -95,7 +95,7 @@ tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
 
-test: setup rtl layout
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup rtl layout

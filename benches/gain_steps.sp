@@ -21,10 +21,8 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 * differential load
 cload outp outn 1p
 
+.include $ROOT/benches/node_shunt.spice
 
-* 10 Gohm from every node to ground; without it some operating points at slow_cold fail
-* (see the design notes)
-.options rshunt=1e10
 .control
 * ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
 * point stops the run

@@ -19,10 +19,8 @@ iinjn 0 outn dc 0 ac 0
 * channel load
 cload outp outn 1p
 
+.include $ROOT/benches/node_shunt.spice
 
-* 10 Gohm from every node to ground; without it some operating points at slow_cold fail
-* (see the design notes)
-.options rshunt=1e10
 .control
 * ngspice's transient fallback would leave the offset loops unsettled, so a failed operating
 * point stops the run. The first 0 skips plain Newton: with the Miller outputs clipped at

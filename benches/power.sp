@@ -36,11 +36,9 @@ xchannel vdd 0 inp inn outp outn coarse_hi fine_sel0 fine_sel1 fine_sel2 fine_se
 * differential load
 cload outp outn 1p
 
-* average over 2 us once the start-up sequence is over
+.include $ROOT/benches/node_shunt.spice
 
-* 10 Gohm from every node to ground; without it some operating points at slow_cold fail
-* (see the design notes)
-.options rshunt=1e10
+* average over 2 us once the start-up sequence is over
 .control
 * a failed operating point stops the run, not the transient fallback
 optran 1 1 1 0 10u 0

@@ -19,10 +19,8 @@ xchannel vdd 0 inp inn outp outn coarse_hi
 + miller_low loop_bypass lulvga_channel
 cload outp outn 1p
 
+.include $ROOT/benches/node_shunt.spice
 
-* 10 Gohm from every node to ground; without it some operating points at slow_cold fail
-* (see the design notes)
-.options rshunt=1e10
 .control
 * a failed operating point stops the run, not the transient fallback
 optran 1 1 1 0 10u 0
