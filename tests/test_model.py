@@ -1,0 +1,148 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from lulvga import model, model_bench
+
+# hand values of the plan: L0 = 2 mS x 10 kohm x 0.85 = 17, tau = 1 Mohm x 5 pF x 101
+HAND = dict(r1=10e3, abuf=0.85, gm=2e-3, r_sense=1e6, r_bypass=20e3, c1=5e-12, cx=0.0,
+            miller_high=100.0, miller_low=1.1, y_swing=1.1)
+
+
+def ideal_taps(count, first_db, abuf=0.85, r1=10e3):
+    return {tap: abuf * 2 * r1 * 10 ** (-(first_db * tap) / 20) for tap in range(count)}
+
+
+def record(**changes):
+    stage = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(22, 1).items()}}
+    coarse = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(2, 21).items()}}
+    data = {"temperature": 27.0, "stages": {"coarse": coarse, "fine": stage},
+            "noise": {"frequency": [1e4, 1e6, 1e7], "opamp": [5e-9] * 3, "coarse_loop": [10e-9] * 3,
+                      "fine_loop": [10e-9] * 3}}
+    for key, value in changes.items():
+        data["stages"]["fine"][key] = value
+    return data
+
+
+def test_stage_corner_from_hand_values():
+    stage = model.Stage(r2={0: 17e3}, **HAND)
+    assert stage.loop_gain() == pytest.approx(17.0)
+    assert stage.corner() == pytest.approx(18 / (2 * math.pi * 1e6 * 5e-12 * 101), rel=1e-9)
+    assert stage.corner() == pytest.approx(5673, rel=1e-3)
+    # the restore window: R_bypass in place of R
+    assert stage.corner("restore") == pytest.approx(stage.corner() * 50, rel=1e-9)
+
+
+def test_channel_corner_of_two_equal_stages():
+    channel = model.from_dict(record())
+    single = channel.coarse.corner()
+    # two equal shelves: the channel's magnitude is one stage's squared,
+    # (1 + y^2)/((1 + L0)^2 + y^2) with y = f(1 + L0)/corner
+    loop = channel.coarse.loop_gain()
+    frequency = np.geomspace(100, 1e5, 200001)
+
+    def shape(f):
+        y = f / single * (1 + loop)
+        return (1 + y ** 2) / ((1 + loop) ** 2 + y ** 2)
+
+    expected = frequency[np.argmin(np.abs(shape(frequency) / shape(1e6) - 10 ** (-3 / 20)))]
+    assert channel.hpf_corner(0) == pytest.approx(expected, rel=1e-3)
+    assert channel.hpf_corner(0) == pytest.approx(single * 1.554, rel=0.01)
+
+
+def test_gain_follows_the_taps():
+    channel = model.from_dict(record())
+    for code in (0, 1, 20, 21, 35, 42, 63):
+        assert channel.gain_db(code) == pytest.approx(min(code, 42), abs=0.01)
+
+
+def test_taps_decode_as_the_sequencer():
+    assert model.taps(0) == (0, 0)
+    assert model.taps(20) == (0, 20)
+    assert model.taps(21) == (1, 0)
+    assert model.taps(42) == (1, 21)
+    assert model.taps(63) == (1, 21)
+    with pytest.raises(ValueError):
+        model.taps(64)
+
+
+def test_low_gain_multiplies_x():
+    stage = model.Stage(r2={0: 17e3}, **{**HAND, "cx": 1e-12})
+    charge = model.Channel.charge(stage, 1e-3, "track")
+    ratio = (1e-12 + 5e-12 * 101) / (1e-12 + 5e-12 * 2.1)
+    assert model.Channel.x_from_charge(stage, charge, "low") == pytest.approx(1e-3 * ratio, rel=1e-9)
+    assert model.Channel.x_from_charge(stage, charge, "track") == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_clipped_charge_inverts():
+    stage = model.Stage(r2={0: 17e3}, **{**HAND, "cx": 1e-12})
+    x = np.array([-30e-3, -11e-3, -2e-3, 0.0, 5e-3, 10.9e-3, 20e-3])
+    for mode in ("track", "low"):
+        back = model.Channel.x_from_charge(stage, model.Channel.charge(stage, x, mode), mode)
+        assert back == pytest.approx(x, rel=1e-9, abs=1e-15)
+
+
+def test_settling_converges_to_the_new_point():
+    channel = model.from_dict(record())
+    times, trace, final = channel.settle(np.array([5, 35]), np.array([35, 5]), 20e-3)
+    # operating point: each stage divides its DC gain by 1 + L0
+    gain = 10 ** (5 / 20) / 18 / 18
+    assert final[1] == pytest.approx(20e-3 * gain, rel=1e-3)
+    assert trace[-1] == pytest.approx(final, abs=1e-3)
+    # the new gain applies at once, so the first sample is the old X at the new gain
+    assert abs(trace[0][0] - final[0]) > 10e-3
+
+
+def test_settling_time_orders_unequal_pairs():
+    channel = model.from_dict(record())
+    times = channel.settling_time(np.array([5, 35, 10]), np.array([35, 5, 10]), 20e-3)
+    assert times[2] == 0.0
+    assert times[0] > 0 and times[1] > 0
+    assert times[0] != times[1]
+
+
+def test_noise_of_one_resistor():
+    data = record()
+    channel = model.from_dict(data)
+    stage = channel.fine
+    kt4 = 4 * model.BOLTZMANN * 300.15
+    r2 = stage.r2[0]
+    expected = math.sqrt(2 * 25e-18 + kt4 * r2 + kt4 * 2 * 10e3 * (r2 / 20e3) ** 2 + (10e-9 * 2e-3 * r2 / 2) ** 2)
+    assert stage.r2[0] == pytest.approx(17e3)
+    assert channel.stage_noise(stage, 0, channel.fine_loop_noise, 1e6) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"gm": None}, {"gm": "abc"}, {"gm": -2e-3}, {"gm": float("nan")},
+                                    {"surplus": 1.0}, {"r2": {"22": 1e3}}, {"r2": {}}])
+def test_bad_parameter_fails(change):
+    data = record()
+    key, value = next(iter(change.items()))
+    if value is None:
+        del data["stages"]["fine"][key]
+    else:
+        data["stages"]["fine"][key] = value
+    with pytest.raises(ValueError):
+        model.from_dict(data)
+
+
+def test_missing_noise_fails():
+    data = copy.deepcopy(record())
+    del data["noise"]["opamp"]
+    with pytest.raises(ValueError):
+        model.from_dict(data)
+    data = copy.deepcopy(record())
+    data["noise"]["opamp"] = [5e-9, 5e-9]
+    with pytest.raises(ValueError):
+        model.from_dict(data)
+
+
+def test_printed_value_must_be_a_number():
+    assert model_bench.printed("gm                  =  -1.778159e-03\n", "gm", "run") == pytest.approx(-1.778159e-03)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("gm = nan\n", "gm", "run")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("gm = failed\n", "gm", "run")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("r_track = 1e6\n", "gm", "run")
