@@ -11,7 +11,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window test signoff clean $(BENCHES)
+        settling-offsets settling-long-window sequencer-tb reset-test test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -86,6 +86,13 @@ settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 # one bench at one corner: make settling CORNER=slow_cold
 $(BENCHES): setup rtl layout
 	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER)
+
+# the sequencer's self-checking testbench and its reset test, in Icarus
+sequencer-tb:
+	$(SIGNOFF) sim signoff/lulvga.toml sequencer_tb --corner typical
+
+reset-test:
+	$(SIGNOFF) sim signoff/lulvga.toml reset_test --corner typical
 
 # records outside CI, written into the design notes
 crossings: setup rtl layout
