@@ -6,7 +6,7 @@ capacitors. The fine stage's offset loop with its two Miller amplifiers is drawn
 notes), and both stages use that cell, so every channel bench simulates its extracted layout
 (capacitance only). The other blocks are schematics with estimated wire loads. These notes keep
 the values that moved from the plan, the design failures met on the way with their causes and
-fixes, and the measured levels and noise. Each figure names its run and says whether the offset
+fixes, the sequencer's testbenches, and the measured levels and noise. Each figure names its run and says whether the offset
 loop was the schematic or the extracted layout.
 
 Values moved from the plan
@@ -261,6 +261,89 @@ and the Gm pair are saturated and the loop only slews (the coarse stage's X fall
 restore. The window only delays the restore, which is why it stays at 200 ns. A first run of
 the long window with the extracted core read 16.6 us, with a step to -48 mV when the restore
 ended. It carried the 1 Gohm node shunt (see Design failures), and without it the step is gone.
+
+Sequencer
+---------
+
+The sequencer registers the code on the bench clock, clamps it at 42 and decodes it into
+coarse_hi and the one-hot fine_sel[21:0]. A new code reaches the switches two clocks after it
+is applied, because it passes the code register and then the output flip-flops. When the
+decoded setting changes, miller_low is asserted for FAST_CYCLES clocks (4, or 200 ns at
+20 MHz) and then loop_bypass for RESTORE_CYCLES clocks (160, or 8 us). A change inside either
+window starts the sequence over. Reset enters the low-gain window, so the sequence also runs
+once after power-up. Codes 43 to 63 decode as 42, so a step from 50 to 63 starts nothing.
+
+The self-checking testbench (bench sequencer_tb, tests/sequencer_check_tb.sv) compares all 25
+output bits at every clock with a cycle model written in the testbench. The model keeps the
+code taken at the last clock and the number of clocks since the switches last changed, and
+gives the switch word of the setting and both window flags from these two. It takes FAST_CYCLES
+and RESTORE_CYCLES from the design. The testbench first steps through all 4096 ordered code
+pairs, each from a settled state at its first code, holding the second code for the whole
+sequence and three idle clocks. The codes follow a de Bruijn sequence, so every pair ends where
+the next one starts. It then brings in a third code at every clock of both windows and at the
+first idle clock, in six runs that cover a new setting (0, then 42), the coarse boundary (20,
+then 21), a return to the first code (21, 30, 21), a second code that decodes as the first (50,
+then 63), and a reset asserted at that clock and released at code 37. A check is one ordered
+code pair run through in this way, and a failure is one clock compare that differs in any bit.
+
+The reset test (bench reset_test, tests/sequencer_reset_tb.sv) starts with every input
+unknown and the clock stopped. Reset is asserted at 10 ns and held for three clocks with the
+code still unknown, then released at code 0, and the code then steps to 37. Every output bit
+is sampled just after reset is asserted and at every falling edge until both windows have
+been closed for four clocks, once for the reset sequence and once for the step. The test
+prints the number of unknown bits and exits non-zero on any of them, or when a sequence does
+not end within its length and eight clocks.
+
+Both benches compile the RTL from source with Icarus into their run folder
+(scripts/icarus_bench.sh), and a failed compile or run gives a non-zero exit. From ``signoff
+sim signoff/lulvga.toml sequencer_tb reset_test --corner typical`` of 2026-12-23 (about 7 s
+in all):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 16 40
+
+   * - Bench
+     - Figure
+     - Value
+     - Row
+   * - sequencer_tb
+     - failures
+     - 0
+     - sequencer_failures, at most 0
+   * - sequencer_tb
+     - checks
+     - 4096
+     - sequencer_checks, at least 4096
+   * - sequencer_tb
+     - compares
+     - 932,364
+     - none
+   * - reset_test
+     - unknown_outputs
+     - 0
+     - reset_unknowns, at most 0
+   * - reset_test
+     - samples
+     - 340
+     - none
+
+The planted logic fault (tests/faults/restore_count.patch) loads the restore count with
+RESTORE_CYCLES in place of RESTORE_CYCLES - 1, so loop_bypass stays asserted for 161 clocks.
+signoff's faults check plants it in a copy and runs the sequencer_failures row there. We ran
+that check (``signoff run --only spec,faults``) on a scratch configuration that held only the
+two logic benches and this fault, and sequencer_tb printed failures = 4566, so the fault was
+caught. The whole sign-off run has not been made with it yet.
+
+Other slips were tried by hand on copies of the RTL outside the project, and were all caught. A
+fine-tap compare off by one (code 21 selecting tap 21 with the coarse stage on) gave 65,798
+failures, a clamp at 43 gave 14,132, and a change in the restore window that did not restart
+the sequence gave 56,600. The last one was first seen in the runs with a third code, since a
+step from a settled state never meets a window. Without the reset of fine_sel the reset test
+counted 88 unknown bits, and without the reset of the code register it counted 23.
+
+The older pytest bench (tests/sequencer_tb.sv with tests/test_sequencer.py, in ``make test``)
+still checks the sequencer against the decode table of the Python package.
 
 Crossings
 ---------

@@ -63,9 +63,13 @@ miller_amp row is measured on the offset loop's schematic. The restore window is
 with 6 us the fine stage's restore had not finished at slow_cold and settling read 19.9 us there
 (see the design notes).
 
-The model, the sequencer's self-checking testbench, its reset test and its OpenROAD flow are not
-built yet. signoff/pending lists every row that is not met or not built, with its reason, and
-the design notes keep the design failures, the levels, the noise contributions and the records.
+The sequencer's self-checking testbench meets its rows in Icarus (no failed compare over all 4096
+code pairs and every clock of both windows), and its reset test finds no unknown output bit
+(`signoff sim signoff/lulvga.toml sequencer_tb reset_test --corner typical`, 2026-12-23; the
+whole run above predates both benches). A planted off-by-one in the restore count is caught by
+the testbench (see the design notes). The model and the sequencer's OpenROAD flow are not built
+yet. signoff/pending lists every row that is not met or not built, with its reason, and the
+design notes keep the design failures, the levels, the noise contributions and the records.
 
 ## Commands
 
@@ -74,6 +78,7 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
     make layout     # the offset loop's GDS, build/gds/offset_loop.gds
     make signoff    # the sign-off runs: signoff/lulvga.toml, then signoff/offset_loop.toml
     make test       # pytest: sequencer against the decode table, generators, measurement scripts
+    make sequencer-tb reset-test   # the sequencer's testbench and reset test in Icarus, about 7 s
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
@@ -101,7 +106,7 @@ means that everything that failed is on the pending list.
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and generated switch levels and probe cells |
 | lulvga/ | the decode table and the measurement scripts (settling time, FFT) |
-| scripts/ | generators of the committed SPICE includes, the offset loop's layout and its picture |
+| scripts/ | generators of the committed SPICE includes, the offset loop's layout and its picture, the Icarus bench runner |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases, planted faults and test inputs |
+| tests/ | pytest cases, the sequencer's Icarus testbenches, planted faults and test inputs |
 | doc/ | design review, design notes and layout notes |
