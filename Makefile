@@ -8,10 +8,10 @@ SIGNOFF = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
-          vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up
+          vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window sequencer-tb reset-test test signoff clean $(BENCHES)
+        settling-offsets settling-long-window model-records sequencer-tb reset-test test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -97,6 +97,12 @@ reset-test:
 # records outside CI, written into the design notes
 crossings: setup rtl layout
 	$(SIGNOFF) run -j $(JOBS) records/crossings.toml
+
+# the model's records at every corner: gain error over every code, integrated noise, settling
+# over every code pair (model_gain.csv and model_settling.csv in each run folder)
+model-records: setup rtl layout
+	$(SIGNOFF) sim -j 3 records/records.toml model_records --corner typical,slow_cold,fast_hot --samples 0 \
+	  --out build/records/model
 
 tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \

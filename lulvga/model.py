@@ -19,6 +19,7 @@ CODE_MAX = 42
 COARSE_DB = 21
 PASSBAND_HZ = 1e6
 CLOCK_HZ = 20e6
+SEQUENCER_LATENCY = 1.5
 
 STAGE_KEYS = ("r1", "abuf", "gm", "r_sense", "r_bypass", "c1", "cx", "miller_high", "miller_low", "y_swing")
 MODES = ("track", "low", "restore")
@@ -147,6 +148,9 @@ class Channel:
     def settle(self, first, second, offset, step=2e-9, span=20e-6, tolerance=10e-3):
         """Output offset after a code change from the converged point, as the sequencer runs it.
 
+        Stage outputs are not clipped, and Y follows the Miller gain at once, so the excursion in
+        the low-gain window reads larger than on transistors.
+
         first and second are arrays of codes (one pair each). Returns (time, output, final): the
         differential output against time, and the operating point at the second code.
         X carries the charge Q = Cx·X + C1·(X + Y), with Y = A·X clipped at ±y_swing. A change of
@@ -154,7 +158,9 @@ class Channel:
         at (out - X)/R.
         """
         first, second = np.atleast_1d(first), np.atleast_1d(second)
-        fast = self.fast_cycles / CLOCK_HZ
+        # the code is taken on the next rising edge and the switches change on the one after
+        latency = SEQUENCER_LATENCY / CLOCK_HZ
+        fast = latency + self.fast_cycles / CLOCK_HZ
         restore = fast + self.restore_cycles / CLOCK_HZ
         stages = (self.coarse, self.fine)
         gains = [np.array([[stage.gain(taps(code)[index]) for code in codes] for codes in (first, second)])
@@ -182,12 +188,12 @@ class Channel:
         mode = "track"
         changed = np.minimum(first, CODE_MAX) != np.minimum(second, CODE_MAX)
         for index, now in enumerate(times):
-            new_mode = "low" if now < fast else "restore" if now < restore else "track"
+            new_mode = "track" if now < latency else "low" if now < fast else "restore" if now < restore else "track"
             if new_mode != mode:
                 x = [np.where(changed, self.x_from_charge(stage, q, new_mode), x_stage)
                      for stage, q, x_stage in zip(stages, charge, x)]
                 mode = new_mode
-            out = outputs(x, [gain[1] for gain in gains])
+            out = outputs(x, [gain[int(now >= latency)] for gain in gains])
             trace[index] = out[-1]
             for number, stage in enumerate(stages):
                 resistance = np.where(changed, stage.x_resistance(mode), stage.r_sense)

@@ -91,8 +91,9 @@ def test_settling_converges_to_the_new_point():
     gain = 10 ** (5 / 20) / 18 / 18
     assert final[1] == pytest.approx(20e-3 * gain, rel=1e-3)
     assert trace[-1] == pytest.approx(final, abs=1e-3)
-    # the new gain applies at once, so the first sample is the old X at the new gain
-    assert abs(trace[0][0] - final[0]) > 10e-3
+    # the old point holds until the sequencer switches, then the output leaves the band
+    assert trace[0][0] == pytest.approx(final[1], rel=1e-6)
+    assert np.max(np.abs(trace[:, 0] - final[0])) > 10e-3
 
 
 def test_settling_time_orders_unequal_pairs():
