@@ -26,6 +26,7 @@ xloop vdd 0 outp outn corep coren nbias pbias miller_low loop_bypass offset_loop
 .include $ROOT/benches/node_shunt.spice
 
 .control
+* figures go to values.txt, away from the simulator's own messages
 optran 1 1 1 0 10u 0
 
 * injection Gm and the Miller transfer, at DC X follows the sense input
@@ -38,6 +39,7 @@ meas dc gm find gm_curve at=0
 meas dc miller_dc find miller_curve at=0
 meas dc y_max max y
 meas dc y_min min y
+print gm miller_dc y_max y_min >> values.txt
 
 * X admittance and Miller gain, tracking
 ac lin 1 5k 5k
@@ -46,7 +48,7 @@ let current = i(vsensep) - i(vsensen)
 let r_track = real((v(outp) - v(outn) - x) / current)
 let c_track = imag(current / x) / (2 * pi * 5e3)
 let a_track = mag((v(xloop.yp) - v(xloop.yn)) / x)
-print r_track c_track a_track
+print r_track c_track a_track >> values.txt
 
 * low gain
 alter @vmiller_low[dc] = $VDD
@@ -55,7 +57,7 @@ let x = v(xloop.xp) - v(xloop.xn)
 let current = i(vsensep) - i(vsensen)
 let c_low = imag(current / x) / (2 * pi * 5e3)
 let a_low = mag((v(xloop.yp) - v(xloop.yn)) / x)
-print c_low a_low
+print c_low a_low >> values.txt
 
 * restore, bypass closed at high gain
 alter @vmiller_low[dc] = 0
@@ -64,7 +66,7 @@ ac lin 1 5k 5k
 let x = v(xloop.xp) - v(xloop.xn)
 let current = i(vsensep) - i(vsensen)
 let r_bypass = real((v(outp) - v(outn) - x) / current)
-print r_bypass
+print r_bypass >> values.txt
 
 * injected noise current, tracking
 alter @vloop_bypass[dc] = 0

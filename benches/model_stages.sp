@@ -28,6 +28,7 @@ ifinen 0 fine_coren dc 0 ac 0 180
 .include $ROOT/benches/node_shunt.spice
 
 .control
+* figures go to values.txt, away from the simulator's own messages
 optran 1 1 1 0 10u 0
 
 * levels for the offset-loop benches
@@ -36,7 +37,7 @@ let mid_cm = (v(xchannel.midp) + v(xchannel.midn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 let coarse_core_cm = (v(coarse_corep) + v(coarse_coren)) / 2
 let fine_core_cm = (v(fine_corep) + v(fine_coren)) / 2
-print mid_cm out_cm coarse_core_cm fine_core_cm
+print mid_cm out_cm coarse_core_cm fine_core_cm >> values.txt
 
 * input drive
 ac lin 1 1meg 1meg
@@ -45,7 +46,7 @@ let coarse_core = mag(v(coarse_corep) - v(coarse_coren))
 let mid = mag(v(xchannel.midp) - v(xchannel.midn))
 let fine_core = mag(v(fine_corep) - v(fine_coren))
 let output = mag(v(outp) - v(outn))
-print input coarse_core mid fine_core output
+print input coarse_core mid fine_core output >> values.txt
 
 * coarse core drive
 alter @vsp[acmag]=0
@@ -54,7 +55,7 @@ alter @icoarsep[acmag]=0.5
 alter @icoarsen[acmag]=0.5
 ac lin 1 1meg 1meg
 let coarse_r1 = mag(v(coarse_corep) - v(coarse_coren))
-print coarse_r1
+print coarse_r1 >> values.txt
 
 * fine core drive
 alter @icoarsep[acmag]=0
@@ -63,6 +64,6 @@ alter @ifinep[acmag]=0.5
 alter @ifinen[acmag]=0.5
 ac lin 1 1meg 1meg
 let fine_r1 = mag(v(fine_corep) - v(fine_coren))
-print fine_r1
+print fine_r1 >> values.txt
 .endc
 .end

@@ -69,9 +69,14 @@ def deck(template, parameters, extra=""):
     return "\n".join(lines)
 
 
-def simulate(folder, name, text):
-    """Run one deck; return its log. Any error line, a failed measure or the transient fallback fails."""
+def simulate(folder, name, text, figures=True):
+    """Run one deck; return the figures it wrote to values.txt (renamed NAME_values.txt).
+
+    Any error line, a failed measure or the transient fallback fails the run.
+    """
     (folder / f"{name}.sp").write_text(text)
+    values = folder / "values.txt"
+    values.unlink(missing_ok=True)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -81,7 +86,11 @@ def simulate(folder, name, text):
         found.append("the operating point fell back to ngspice's transient op")
     if done.returncode != 0 or found:
         raise BenchError(f"ngspice run {name} failed: {(found or [f'exit code {done.returncode}'])[0]}; see {log}")
-    return text
+    if not figures:
+        return ""
+    if not values.is_file():
+        raise BenchError(f"ngspice run {name} wrote no values.txt; see {log}")
+    return values.replace(folder / f"{name}_values.txt").read_text()
 
 
 def printed(text, name, run):
@@ -132,7 +141,7 @@ def loop_run(folder, stage, out_cm, core_cm):
 
 def opamp_run(folder, in_cm):
     name = "opamp_noise"
-    simulate(folder, name, deck("model_opamp_noise.sp", {"in_cm": in_cm}))
+    simulate(folder, name, deck("model_opamp_noise.sp", {"in_cm": in_cm}), figures=False)
     frequency, values = wrdata.read(folder / "opamp_noise.dat")
     return frequency, values[:, 0]
 
@@ -140,9 +149,12 @@ def opamp_run(folder, in_cm):
 def channel_run(folder, code):
     """The transistor channel's high-pass corner and passband, from the channel bench's own deck."""
     name = f"channel_code{code}"
-    text = simulate(folder, name, deck("channel_ac.sp", {"code": code}))
+    text = replace_once(deck("channel_ac.sp", {"code": code}), "\n.endc\n",
+                        '\necho "hpf_khz = $&hpf" >> values.txt\necho "passband_db = $&passband" >> values.txt\n.endc\n',
+                        "channel_ac.sp")
+    values = simulate(folder, name, text)
     (folder / "channel_ac.dat").rename(folder / f"channel_code{code}.dat")
-    return printed(text, "hpf_khz", name) * 1e3, printed(text, "passband_db", name)
+    return printed(values, "hpf_khz", name) * 1e3, printed(values, "passband_db", name)
 
 
 def parameters(folder, codes):
