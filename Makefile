@@ -11,7 +11,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window test signoff clean $(BENCHES)
+        settling-offsets settling-long-window flow test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -94,6 +94,10 @@ crossings: setup rtl layout
 tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 -m lulvga.flow --run-dir build/flow
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
