@@ -789,3 +789,112 @@ decks with the candidate op-amp in place.
 4. The present op-amp with its first-cut 100 uA output stage and Cc at 0.57 pF: 51.3 degrees
    at slow_cold but 48.7 at fast_hot, where the fourfold mirror-load area costs phase near the
    175 MHz crossover. The 150 uA output stage brought fast_hot to 51.4 degrees.
+
+Sequencer flow
+--------------
+
+The sequencer goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 as the command
+bench flow (``python3 -m lulvga.flow``, or ``make flow`` into build/flow). The script calls ORFS's
+make in $FLOW_HOME with flow/config.mk as the design configuration and puts every work, log and
+result folder into its own run folder, so nothing is written under $FLOW_HOME. The flow runs from
+synthesis (Yosys with read_slang) to the final report. The script then loads 6_final.odb once
+for each corner, alone in its own OpenROAD session, extracts the wires with the kit's OpenRCX
+rules, reads flow/constraint.sdc and reports the worst setup and hold slack. Route violations are
+the detailed router's DRC errors plus the antenna nets and pins from the route stage's metrics,
+and the DRC count must agree with the router's report. A failed step, a missing report or a
+number that cannot be read stops the script with an error and no figures. The sequencer has no
+configuration of kind block, so signoff judges only the figures that this script prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Setting
+     - Value
+     - Reason
+   * - Clock
+     - 50 ns (20 MHz) on clk
+     - The bench clock.
+   * - Port budgets
+     - 10 ns maximum and 0 ns minimum on code, rst_n and every output
+     - 20 % of the period for the digital block that sends the code and for the switch drivers.
+       The upstream register may change its output right at the edge, hence the zero minimum.
+   * - Port environment
+     - sg13g2_buf_4 drives each input and the clock, 10 fF on each output
+     - One sg13g2_buf_1 switch driver with its wire.
+   * - Derates
+     - 0.95 early and 1.05 late, on cells and nets
+     - The specification's 5 %.
+   * - Corners
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty
+     - The flow repairs both (CORNERS), not its typical view alone.
+   * - Wire R and C in the timing sessions
+     - 1.1 times nominal at slow, 0.9 times at fast
+     - The kit's extraction rules hold the nominal only.
+   * - Hold margin
+     - 0.1 ns
+     - HOLD_SLACK_MARGIN of the flow's repair.
+   * - Floorplan
+     - 30 % core utilization, placement density 0.55, pins on the top and bottom edges
+     - See below for the pins.
+   * - Clock tree
+     - at most 8 sinks per cluster, buffers every 100 um
+     - The Liberty's fanout limit of 8 holds on the tree too.
+   * - Routing
+     - Metal2 to Metal5, tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, global
+       layer adjustment 0.3
+     - The platform's own tracks miss the cells' grid and slow the detailed router.
+   * - Fill
+     - sg13g2_fill_1 and sg13g2_fill_2
+     - Decap cells in the fill, placed after routing, are not clean on this platform.
+   * - Threads
+     - one (NUM_CORES=1)
+     - One tool thread per run.
+
+The port delays count from the registers' mean clock arrival, through ``at_mean_arrival`` of
+signoff's SDC helper, which the SDC sources. That arrival exists only once the clock tree is
+built, so the stock repair after clock tree synthesis is skipped (SKIP_CTS_REPAIR_TIMING), and
+flow/post_cts.tcl marks the tree as built, reads the SDC again, estimates the parasitics afresh,
+repairs timing and legalises the placement. The SDC that ORFS writes after that step carries
+the reference pin into routing.
+
+In the first run the pins were spread over all four edges. On the left and right edges every
+Metal1 rail meets the power ring through a via stack, and the wire from the clk pin kept one
+Metal3 spacing violation against VDD through 20 iterations of the detailed router. It was
+cleared in the end, but the route step took six minutes. With the pins on the top and bottom
+edges alone, the route step took 41 s in the run below and ended after four iterations.
+
+From ``signoff sim signoff/lulvga.toml flow --corner typical`` of 2026-12-23 (routed layout
+with extracted wires, 100 s on one thread):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Cells without fill
+     - 246, of which 45 flip-flops, 32 port buffers, 17 buffers from the design repair,
+       6 hold delay cells and 9 clock buffers
+   * - Cell area without fill
+     - 4,013 um² (35 % of the 11,482 um² core)
+   * - Die
+     - 143.8 um by 143.8 um
+   * - Route violations
+     - 0 (no DRC error, no antenna net or pin)
+   * - Setup slack, slow
+     - 38.284 ns
+   * - Hold slack, slow
+     - 0.260 ns
+   * - Setup slack, fast
+     - 39.298 ns
+   * - Hold slack, fast
+     - 0.103 ns
+
+A report of the worst paths on the same 6_final.odb shows that the reset sets both worst
+figures: the recovery check of rst_n at a count flip-flop for setup at the slow corner, and the
+removal check of rst_n at a fine_sel flip-flop for hold at the fast corner. The hold figure sits
+at the flow's 0.1 ns hold margin. The flow's own final report, which times both corners in one
+session on the nominal wires, gives 38.308 ns and 0.101 ns, within 24 ps of ours. The timing
+sessions report no slew, capacitance or fanout limit (in a session by hand on that layout
+none was violated), and the flow's GDS, KLayout DRC and LVS are not run.

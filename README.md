@@ -63,9 +63,15 @@ miller_amp row is measured on the offset loop's schematic. The restore window is
 with 6 us the fine stage's restore had not finished at slow_cold and settling read 19.9 us there
 (see the design notes).
 
-The model, the sequencer's self-checking testbench, its reset test and its OpenROAD flow are not
-built yet. signoff/pending lists every row that is not met or not built, with its reason, and
-the design notes keep the design failures, the levels, the noise contributions and the records.
+The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 in the bench flow. In
+`signoff sim signoff/lulvga.toml flow --corner typical` of 2026-12-23 it routed with no
+violation in 246 cells (4,013 um² without fill), and its worst slack with 5 % derates was
+38.28 ns for setup at the slow corner and 0.103 ns for hold at the fast corner (see the design
+notes). This run is not yet part of a whole `signoff run`.
+
+The model, the sequencer's self-checking testbench and its reset test are not built yet.
+signoff/pending lists every row that is not met or not built, with its reason, and the design
+notes keep the design failures, the levels, the noise contributions and the records.
 
 ## Commands
 
@@ -86,11 +92,15 @@ runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settlin
 too long for CI have targets of their own, and their results are in the design notes:
 `make crossings` (each block's shortest bench at three crossings of process, supply,
 temperature and passives), `make tracking-range` (the high-pass corner against input offset),
-`make settling-offsets` and `make settling-long-window`.
+`make settling-offsets` and `make settling-long-window`. `make flow` takes the sequencer
+through the OpenROAD flow into build/flow and prints the flow bench's figures.
 
 The project needs `signoff`, the sign-off command, on the PATH, together with ngspice 45 (with
 OSDI and d_cosim), Icarus Verilog 13, Python 3 with venv, make, the IHP SG13G2 kit under
-$PDK_ROOT, and a Python with the klayout module in $PYTHON_EXE for `make layout`. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+$PDK_ROOT, and a Python with the klayout module in $PYTHON_EXE for `make layout`. The flow bench
+needs OpenROAD-flow-scripts with its ihp-sg13g2 platform at $FLOW_HOME, Yosys with read_slang and
+OpenROAD on the PATH, and yaml in the Python that $PYTHON_EXE names, which ORFS runs its own
+scripts with. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -100,7 +110,8 @@ means that everything that failed is on the pending list.
 | cells/ | one SPICE subcircuit per block; the stages and the channel hold instances only |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and generated switch levels and probe cells |
-| lulvga/ | the decode table and the measurement scripts (settling time, FFT) |
+| lulvga/ | the decode table, the measurement scripts (settling time, FFT) and the flow script |
+| flow/ | the sequencer's ORFS design configuration, SDC and flow hooks |
 | scripts/ | generators of the committed SPICE includes, the offset loop's layout and its picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults and test inputs |
