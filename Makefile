@@ -11,7 +11,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window model-records flow sequencer-tb reset-test test signoff clean $(BENCHES)
+        settling-offsets settling-long-window settling-worst-pair model-records flow sequencer-tb reset-test test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -79,6 +79,10 @@ $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
 	  rtl/lulvga_sequencer_cosim.sv > $(@D)/lulvga_sequencer_cosim.sv
 	grep -q 'FAST_CYCLES(40)' $(@D)/lulvga_sequencer_cosim.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $(@D)/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
+
+# the model's slowest code pair (21 to 20 and back) on transistors, at typical and slow_cold
+settling-worst-pair: setup rtl layout
+	$(SIGNOFF) sim -j 2 signoff/lulvga.toml settling_worst_pair --corner typical,slow_cold --samples 0
 
 settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical

@@ -152,8 +152,9 @@ over mismatch give the least and greatest sample and no typical value.
 The input noise misses the specification's stretch goal of 25 nV/rtHz at fast_hot, and HD3 at
 slow_cold misses its stretch goal of -50 dBc. Neither gates a release.
 
-From the model (``make model-records``, records of 2026-12-23 named in the design notes), which
-takes its parameters from block runs at each corner:
+From the model, which takes its parameters from block runs at each corner (``make
+model-records`` of 2026-12-23, offset loop extracted; see the design notes for how it compares
+with the transistors):
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +164,29 @@ takes its parameters from block runs at each corner:
      - typical
      - slow_cold
      - fast_hot
-   * - MODEL_TABLE
-     -
-     -
-     -
+   * - Gain error against the 1 dB line through code 0, worst code (42)
+     - -0.74 dB
+     - -0.25 dB
+     - -1.11 dB
+   * - Input noise, 10 kHz to 10 MHz, code 0
+     - 770 uV rms
+     - 707 uV rms
+     - 832 uV rms
+   * - Input noise, 10 kHz to 10 MHz, code 21
+     - 87 uV rms
+     - 79 uV rms
+     - 94 uV rms
+   * - Input noise, 10 kHz to 10 MHz, code 42
+     - 71 uV rms
+     - 65 uV rms
+     - 76 uV rms
+   * - Settling, slowest of all 43 by 43 code pairs (21 to 20)
+     - 3.4 us
+     - 5.6 us
+     - 2.0 us
+
+The model's settling is a ranking of the code pairs: on transistors the 30 dB step takes 30 to
+40 % longer than in the model.
 
 Gain and response
 -----------------
@@ -179,7 +199,7 @@ Sequencer timing
 ----------------
 
 The code is sampled on the rising edge of clk. The switches take the new setting on the next
-rising edge, so they follow the code 1.5 to 2 clock periods after it changes (75 to 100 ns at
+rising edge, so they follow the code one to two clock periods after it changes (50 to 100 ns at
 20 MHz). On that edge miller_low is asserted for 4 clocks (200 ns), then loop_bypass alone for 160
 clocks (8 us). A code change inside either window starts the sequence over, and a change that
 decodes to the same setting (for example 50 to 63) starts nothing. Reset sets code 0 and runs the
@@ -189,7 +209,11 @@ within specification. The output is within 10 mV of its new operating point with
 
 .. image:: settling.png
 
-FLOW_TEXT
+The sequencer has been through the kit's stock OpenROAD flow (``make flow``, 2026-12-23): 246
+cells in 4,013 um² without fill, routed with no violation, and with 5 % derates a worst setup
+slack of 38.3 ns (slow corner) and a worst hold slack of 0.10 ns (fast corner) at 20 MHz. The
+timing assumes that code and rst_n change at most 10 ns after a rising clock edge, and it leaves
+10 ns of each period to the switch drivers.
 
 Tracking range
 --------------

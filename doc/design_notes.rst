@@ -873,6 +873,129 @@ decks with the candidate op-amp in place.
    at slow_cold but 48.7 at fast_hot, where the fourfold mirror-load area costs phase near the
    175 MHz crossover. The 150 uA output stage brought fast_hot to 51.4 degrees.
 
+Model
+-----
+
+lulvga/model.py is the channel as its equations. Each stage has the gain Abuf·2R1/R2 of its
+selected tap, and its offset loop feeds the output back through R into X, whose capacitance is
+Cx + C1·(1+A) with A the Miller gain, and from X through Gm into the core node. The stage response
+is G·(1 + sτ)/(1 + L0 + sτ) with L0 = Gm·R1·Abuf and τ = R·(Cx + C1·(1+A)), so the stage corner is
+(1+L0)/(2π·τ), and the channel is the product of its two stages. In the sequencer's windows the
+model swaps A for the low Miller gain (keeping the charge on X, so X jumps) and R for its bypass,
+and it clips Y at the Miller swing. The noise at the input is the two V-I op-amps, R2, R1 and the
+offset loop's injected noise (X-referred, times Gm·R2/2), with the fine stage's divided by the
+coarse gain.
+
+Every parameter comes from a block run at the corner (lulvga/model_bench.py, bench model):
+
+* ``model_stages.sp``: both stages in the channel, with their core nodes brought out to ports of
+  a generated copy, at 1 MHz. An input drive gives R2 and Abuf, and a 1 A differential drive into
+  each core gives R1 (the rppd load in parallel with the top sources, followers and
+  injectors, 8.4 kohm at typical for 10 kohm drawn).
+* ``model_offset_loop.sp``: the extracted offset loop at its stage's levels, with the core nodes
+  held. A DC sweep of the sense input gives Gm, the Miller gain at DC and the Miller swing, and
+  at 5 kHz the current into the sense input gives R and X's capacitance in each mode. C1 and Cx
+  come from the two modes' capacitances and Miller gains. ``.noise`` of the injected current
+  gives the loop's noise.
+* ``model_opamp_noise.sp``: a V-I op-amp's input noise, open loop for AC.
+
+The bench then runs the channel bench's own deck at codes 0 and 42 and prints the model's error
+on the high-pass corner, the row model_agreement. The parameters go to model_parameters.json in
+the run folder.
+
+From ``make model-records`` of 2026-12-23 (records/records.toml, bench model_records, offset
+loop extracted, every tap measured):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter or record
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Gm (mS)
+     - 1.78
+     - 1.53
+     - 2.11
+   * - R1 (kohm)
+     - 8.41
+     - 9.11
+     - 7.51
+   * - Abuf
+     - 0.843
+     - 0.851
+     - 0.839
+   * - L0
+     - 12.6
+     - 11.8
+     - 13.3
+   * - R (Mohm), bypass (kohm)
+     - 1.00, 15.6
+     - 1.45, 23.1
+     - 0.65, 10.3
+   * - C1, Cx (pF)
+     - 5.02, 2.69
+     - 5.52, 2.75
+     - 4.52, 2.65
+   * - Miller gain, high and low
+     - 88.3, 1.25
+     - 87.6, 1.22
+     - 86.1, 1.31
+   * - Channel corner, model and transistors, code 42 (kHz)
+     - 7.47, 7.49
+     - 4.44, 4.46
+     - 13.61, 13.66
+   * - Corner error, worst of codes 0 and 42
+     - 0.47 %
+     - 0.69 %
+     - 0.54 %
+   * - Gain error against the 1 dB line through code 0, worst (code 42)
+     - -0.74 dB
+     - -0.25 dB
+     - -1.11 dB
+   * - Smallest and largest step
+     - 0.960, 0.996 dB
+     - 0.989, 0.998 dB
+     - 0.938, 1.000 dB
+   * - Input noise at 1 MHz, code 42, model and transistors (nV/rtHz)
+     - 23.7, 24.9
+     - 21.7, 22.7
+     - 25.1, 26.5
+   * - Input noise, 10 kHz to 10 MHz, codes 0, 21 and 42 (uV rms)
+     - 770, 87.1, 71.4
+     - 707, 79.2, 65.2
+     - 832, 93.7, 75.7
+   * - Settling, slowest of the 43 by 43 code pairs
+     - 3.42 us (21 to 20)
+     - 5.58 us (21 to 20)
+     - 2.00 us (21 to 20)
+   * - Settling, 5 to 35, model and transistors (us)
+     - 2.23, 3.79
+     - 2.96, 5.08
+     - 1.61, 2.16
+
+The transistor figures in the table are from the whole run of 2026-12-23. The gain steps of
+the model agree with the gain_steps bench to 0.01 dB. The model reads the noise about 5 % low,
+because it leaves out the cores' current sources and the buffers. model_gain.csv and
+model_settling.csv in each run folder hold the gain of every code and the 43 by 43 settling
+times.
+
+The settling record is a ranking, not a bound. The model reads the 5 to 35 step 30 to 40 %
+faster than the transistors, because its stages never clip (the transistor output saturates at
+about ±0.6 V in the low-gain window) and its X jumps at the gain switch, where the transistors'
+X takes the whole 200 ns window to rise. Every pair settles within 10 us in the model,
+and the slowest pair is the coarse stage's switch from 21 dB to 0 dB with the fine stage from tap
+0 to tap 20. That pair was run on transistors as the recorded bench settling_worst_pair (``make
+settling-worst-pair``), see below.
+
+WORST_PAIR_TEXT
+
+The planted fault coarse_centre_width draws the coarse string's centre resistor 2 um wide. On a
+patched copy, ``signoff sim signoff/lulvga.toml gain_steps --corner typical`` of 2026-12-23 gave
+a largest step of 6.56 dB (the row allows 1.3 dB), and the model bench at typical moved its gain
+at code 42 from 41.53 dB to 47.40 dB (its corner error stayed at 0.53 %).
+
 Sequencer flow
 --------------
 
