@@ -11,7 +11,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window test signoff clean $(BENCHES)
+        settling-offsets settling-long-window datasheet-plots test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -94,6 +94,24 @@ crossings: setup rtl layout
 tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
+
+# the datasheet's plots in doc/, from bench runs at typical and the tracking_range records
+TRACKING_RUNS = build/records/tracking_range/spec/tracking_range
+PLOT = PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py
+
+# The tracking_range records take long, so an existing set is used as it is. Run make
+# tracking-range to renew it after a change to the channel.
+$(TRACKING_RUNS):
+	$(MAKE) tracking-range
+
+datasheet-plots: setup rtl layout | $(TRACKING_RUNS)
+	$(SIGNOFF) sim signoff/lulvga.toml gain_steps --corner typical --samples 0
+	$(SIGNOFF) sim -j $(JOBS) signoff/lulvga.toml channel_ac --corner typical --samples 0 --at code=0,21,42
+	$(SIGNOFF) sim signoff/lulvga.toml settling --corner typical --samples 0
+	$(PLOT) gain
+	$(PLOT) response
+	$(PLOT) settling
+	$(PLOT) tracking
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

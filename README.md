@@ -74,6 +74,7 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
     make layout     # the offset loop's GDS, build/gds/offset_loop.gds
     make signoff    # the sign-off runs: signoff/lulvga.toml, then signoff/offset_loop.toml
     make test       # pytest: sequencer against the decode table, generators, measurement scripts
+    make datasheet-plots  # doc/*.png from gain_steps, channel_ac and settling at typical and the tracking_range records
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
