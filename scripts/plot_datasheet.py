@@ -94,16 +94,22 @@ def gain_table(path):
 
 def response_table(path, low=100.0, high=1e9):
     """Frequency in Hz and gain in dB from the channel_ac bench's channel_ac.dat."""
+    frequency, gain = single_vector(path, "the gain alone")
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise DataError(f"{path}: spans {frequency[0]:g} to {frequency[-1]:g} Hz instead of {low:g} to {high:g} Hz")
+    return frequency, gain
+
+
+def single_vector(path, what):
+    """Scale and values of a wrdata file that must hold one vector."""
     text_of(path)
     try:
-        frequency, values = wrdata.read(path)
+        scale, values = wrdata.read(path)
     except ValueError as problem:
         raise DataError(str(problem)) from None
     if values.shape[1] != 1:
-        raise DataError(f"{path}: holds {values.shape[1]} vectors instead of the gain alone")
-    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
-        raise DataError(f"{path}: spans {frequency[0]:g} to {frequency[-1]:g} Hz instead of {low:g} to {high:g} Hz")
-    return frequency, values[:, 0]
+        raise DataError(f"{path}: holds {values.shape[1]} vectors instead of {what}")
+    return scale, values[:, 0]
 
 
 def step_parameters(path):
@@ -127,16 +133,10 @@ def settling_run(folder):
     for name in ("up", "down"):
         first, second, start, offset = step_parameters(folder / f"{name}.sp")
         path = folder / f"{name}.dat"
-        text_of(path)
-        try:
-            time, values = wrdata.read(path)
-        except ValueError as problem:
-            raise DataError(str(problem)) from None
-        if values.shape[1] != 1:
-            raise DataError(f"{path}: holds {values.shape[1]} vectors instead of the output alone")
+        time, output = single_vector(path, "the output alone")
         if not time[0] < start < time[-1]:
             raise DataError(f"{path}: runs from {time[0]:g} to {time[-1]:g} s and misses the step at {start:g} s")
-        steps[name] = dict(first=first, second=second, start=start, offset=offset, time=time, output=values[:, 0])
+        steps[name] = dict(first=first, second=second, start=start, offset=offset, time=time, output=output)
 
     up, down = steps["up"], steps["down"]
     if (up["first"], up["second"], up["offset"]) != (down["second"], down["first"], down["offset"]):
