@@ -50,6 +50,13 @@ let c_track = imag(current / x) / (2 * pi * 5e3)
 let a_track = mag((v(xloop.yp) - v(xloop.yn)) / x)
 print r_track c_track a_track >> values.txt
 
+* Miller closed-loop pole, tracking
+ac dec 20 1k 1g
+let miller_rel = mag((v(xloop.yp) - v(xloop.yn)) / (v(xloop.xp) - v(xloop.xn)))
+let miller_rel = miller_rel / miller_rel[0]
+meas ac miller_pole_high when miller_rel=0.70711 fall=1
+print miller_pole_high >> values.txt
+
 * low gain
 alter @vmiller_low[dc] = $VDD
 ac lin 1 5k 5k
@@ -58,6 +65,11 @@ let current = i(vsensep) - i(vsensen)
 let c_low = imag(current / x) / (2 * pi * 5e3)
 let a_low = mag((v(xloop.yp) - v(xloop.yn)) / x)
 print c_low a_low >> values.txt
+ac dec 20 1k 1g
+let miller_rel = mag((v(xloop.yp) - v(xloop.yn)) / (v(xloop.xp) - v(xloop.xn)))
+let miller_rel = miller_rel / miller_rel[0]
+meas ac miller_pole_low when miller_rel=0.70711 fall=1
+print miller_pole_low >> values.txt
 
 * restore, bypass closed at high gain
 alter @vmiller_low[dc] = 0

@@ -21,7 +21,8 @@ PASSBAND_HZ = 1e6
 CLOCK_HZ = 20e6
 SEQUENCER_LATENCY = 1.5
 
-STAGE_KEYS = ("r1", "abuf", "gm", "r_sense", "r_bypass", "c1", "cx", "miller_high", "miller_low", "y_swing")
+STAGE_KEYS = ("r1", "abuf", "gm", "r_sense", "r_bypass", "c1", "cx", "miller_high", "miller_low", "y_swing",
+              "miller_pole_high", "miller_pole_low")
 MODES = ("track", "low", "restore")
 
 
@@ -42,6 +43,8 @@ class Stage:
     miller_high: float
     miller_low: float
     y_swing: float
+    miller_pole_high: float
+    miller_pole_low: float
     r2: dict
 
     def gain(self, tap):
@@ -64,6 +67,33 @@ class Stage:
     def corner(self, mode="track"):
         """Stage high-pass corner (1 + L0)/(2π·R·C), the pole of the closed offset loop."""
         return (1 + self.loop_gain()) / (2 * math.pi * self.x_resistance(mode) * self.x_capacitance(mode))
+
+    def advance(self, charge, miller, signal, gain, mode, step):
+        """One time step of the offset loop; returns (charge, Miller output, stage output).
+
+        X carries the charge Q = Cx·X + C1·(X + Y), which moves through R (R_bypass while
+        restoring) at (out - X)/R with out = G·in - L0·X. Y follows A·X, clipped at ±y_swing,
+        through the Miller amplifier's closed-loop pole of the mode. Through C1, Y feeds back on X
+        with a gain near A, so the step is taken implicitly in Q, X and Y together. A gain change
+        thus moves X as Y moves, and the charge stays.
+        """
+        plain = self.cx + self.c1
+        resistance = self.x_resistance(mode)
+        drive = 1 + self.loop_gain()
+        miller_gain, pole = ((self.miller_low, self.miller_pole_low) if mode == "low"
+                             else (self.miller_high, self.miller_pole_high))
+        keep = math.exp(-2 * math.pi * pole * step)
+        known = charge + step * gain * signal / resistance
+        settled = plain + step * drive / resistance
+
+        # Y linear, then Y held at its clip where A·X falls outside it
+        x = (known - self.c1 * keep * miller) / (settled + self.c1 * (1 - keep) * miller_gain)
+        clipped = np.abs(miller_gain * x) > self.y_swing
+        limit = np.sign(x) * self.y_swing
+        x = np.where(clipped, (known - self.c1 * (keep * miller + (1 - keep) * limit)) / settled, x)
+        miller = keep * miller + (1 - keep) * np.where(clipped, limit, miller_gain * x)
+        charge = plain * x + self.c1 * miller
+        return charge, miller, gain * signal - self.loop_gain() * x
 
     def response(self, tap, frequency):
         """out/in = G·(1 + sτ)/(1 + L0 + sτ), τ = R·(Cx + C1·(1 + A)) while tracking."""
@@ -89,8 +119,8 @@ class Channel:
     opamp_noise: np.ndarray
     coarse_loop_noise: np.ndarray
     fine_loop_noise: np.ndarray
-    fast_cycles: int = 4
-    restore_cycles: int = 160
+    fast_cycles: int
+    restore_cycles: int
 
     def stages(self, code):
         coarse_tap, fine_tap = taps(code)
@@ -145,86 +175,57 @@ class Channel:
 
     # settling
 
-    def settle(self, first, second, offset, step=2e-9, span=20e-6, tolerance=10e-3):
+    def settle(self, first, second, offset, step=1e-9, span=20e-6):
         """Output offset after a code change from the converged point, as the sequencer runs it.
 
-        Stage outputs are not clipped, and Y follows the Miller gain at once, so the excursion in
-        the low-gain window reads larger than on transistors.
-
         first and second are arrays of codes (one pair each). Returns (time, output, final): the
-        differential output against time, and the operating point at the second code.
-        X carries the charge Q = Cx·X + C1·(X + Y), with Y = A·X clipped at ±y_swing. A change of
-        Miller gain keeps Q and moves X, and the charge moves through R (R_bypass while restoring)
-        at (out - X)/R.
+        differential output against time, and the operating point at the second code. Each stage
+        keeps the charge on X and its Miller output as states (Stage.advance). Stage outputs are
+        not clipped, so the excursion in the low-gain window reads larger than on transistors.
         """
         first, second = np.atleast_1d(first), np.atleast_1d(second)
         # the code is taken on the next rising edge and the switches change on the one after
         latency = SEQUENCER_LATENCY / CLOCK_HZ
         fast = latency + self.fast_cycles / CLOCK_HZ
         restore = fast + self.restore_cycles / CLOCK_HZ
+        changed = np.minimum(first, CODE_MAX) != np.minimum(second, CODE_MAX)
         stages = (self.coarse, self.fine)
-        gains = [np.array([[stage.gain(taps(code)[index]) for code in codes] for codes in (first, second)])
+        gains = [[np.array([stage.gain(taps(code)[index]) for code in codes]) for codes in (first, second)]
                  for index, stage in enumerate(stages)]
 
-        def outputs(x, gain_rows):
-            signal, result = np.full(x[0].shape, offset), []
-            for stage, gain, x_stage in zip(stages, gain_rows, x):
-                signal = gain * signal - stage.loop_gain() * x_stage
-                result.append(signal)
-            return result
-
         # converged point at the first code: X equals the stage output
-        signal, x = offset, []
+        states, signal = [], offset
         for stage, gain in zip(stages, gains):
             signal = gain[0] * signal / (1 + stage.loop_gain())
-            x.append(signal)
-        charge = [self.charge(stage, x_stage, "track") for stage, x_stage in zip(stages, x)]
+            miller = np.clip(stage.miller_high * signal, -stage.y_swing, stage.y_swing)
+            states.append(((stage.cx + stage.c1) * signal + stage.c1 * miller, miller))
         final = offset
         for stage, gain in zip(stages, gains):
             final = gain[1] * final / (1 + stage.loop_gain())
 
         times = np.arange(0, span + step / 2, step)
         trace = np.empty((times.size, first.size))
-        mode = "track"
-        changed = np.minimum(first, CODE_MAX) != np.minimum(second, CODE_MAX)
         for index, now in enumerate(times):
-            new_mode = "track" if now < latency else "low" if now < fast else "restore" if now < restore else "track"
-            if new_mode != mode:
-                x = [np.where(changed, self.x_from_charge(stage, q, new_mode), x_stage)
-                     for stage, q, x_stage in zip(stages, charge, x)]
-                mode = new_mode
-            out = outputs(x, [gain[int(now >= latency)] for gain in gains])
-            trace[index] = out[-1]
-            for number, stage in enumerate(stages):
-                resistance = np.where(changed, stage.x_resistance(mode), stage.r_sense)
-                charge[number] = charge[number] + step * (out[number] - x[number]) / resistance
-                x[number] = np.where(changed, self.x_from_charge(stage, charge[number], mode),
-                                     self.x_from_charge(stage, charge[number], "track"))
+            mode = "track" if now < latency else "low" if now < fast else "restore" if now < restore else "track"
+            signal = offset
+            for number, (stage, gain) in enumerate(zip(stages, gains)):
+                charge, miller = states[number]
+                stage_gain = gain[1] if now >= latency else gain[0]
+                track = stage.advance(charge, miller, signal, stage_gain, "track", step)
+                moved = stage.advance(charge, miller, signal, stage_gain, mode, step)
+                charge, miller, signal = (np.where(changed, new, old) for new, old in zip(moved, track))
+                states[number] = (charge, miller)
+            trace[index] = signal
         return times, trace, final
 
-    @staticmethod
-    def charge(stage, x, mode):
-        miller = stage.miller_low if mode == "low" else stage.miller_high
-        return stage.cx * x + stage.c1 * (x + np.clip(miller * x, -stage.y_swing, stage.y_swing))
-
-    @staticmethod
-    def x_from_charge(stage, charge, mode):
-        """Inverse of charge(): linear inside the Miller range, C1 + Cx alone once Y clips."""
-        miller = stage.miller_low if mode == "low" else stage.miller_high
-        edge = stage.y_swing / miller
-        edge_charge = (stage.cx + stage.c1 * (1 + miller)) * edge
-        inside = charge / (stage.cx + stage.c1 * (1 + miller))
-        clipped = (np.abs(charge) - stage.c1 * stage.y_swing) / (stage.cx + stage.c1) * np.sign(charge)
-        return np.where(np.abs(charge) <= edge_charge, inside, clipped)
-
     def settling_time(self, first, second, offset, tolerance=10e-3, **kwargs):
-        """Time after the change at which the output last leaves the band about the new point."""
+        """Time after the change at which the output last leaves the band about the new point;
+        infinite for a pair still outside it at the end of the span."""
         times, trace, final = self.settle(first, second, offset, **kwargs)
         outside = np.abs(trace - final) >= tolerance
-        if outside[-1].any():
-            raise ValueError("the output is still outside the band at the end of the span")
         last = np.where(outside.any(axis=0), times.size - 1 - np.argmax(outside[::-1], axis=0), -1)
-        return np.where(last >= 0, times[np.minimum(last + 1, times.size - 1)], 0.0)
+        settled = np.where(last >= 0, times[np.minimum(last + 1, times.size - 1)], 0.0)
+        return np.where(outside[-1], np.inf, settled)
 
 
 # parameter file
@@ -258,6 +259,6 @@ def from_dict(data):
         return Channel(coarse=stages["coarse"], fine=stages["fine"], temperature=float(data["temperature"]),
                        noise_frequency=arrays["frequency"], opamp_noise=arrays["opamp"],
                        coarse_loop_noise=arrays["coarse_loop"], fine_loop_noise=arrays["fine_loop"],
-                       fast_cycles=int(data.get("fast_cycles", 4)), restore_cycles=int(data.get("restore_cycles", 160)))
+                       fast_cycles=int(data["fast_cycles"]), restore_cycles=int(data["restore_cycles"]))
     except (KeyError, TypeError) as problem:
         raise ValueError(f"parameter record is incomplete: {problem!r}") from problem

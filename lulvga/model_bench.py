@@ -17,6 +17,7 @@ from lulvga.settling_bench import ERRORS, FALLBACK
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
+SEQUENCER = ROOT / "rtl" / "lulvga_sequencer.sv"
 PARAMETER_FILE = "model_parameters.json"
 
 
@@ -128,14 +129,16 @@ def loop_run(folder, stage, out_cm, core_cm):
     name = f"offset_loop_{stage}"
     text = simulate(folder, name, deck("model_offset_loop.sp", {"out_cm": out_cm, "core_cm": core_cm}))
     value = {key: printed(text, key, name) for key in
-             ("gm", "miller_dc", "y_max", "y_min", "r_track", "c_track", "a_track", "c_low", "a_low", "r_bypass")}
+             ("gm", "miller_dc", "y_max", "y_min", "r_track", "c_track", "a_track", "c_low", "a_low", "r_bypass",
+              "miller_pole_high", "miller_pole_low")}
     c1 = (value["c_track"] - value["c_low"]) / (value["a_track"] - value["a_low"])
     frequency, values = wrdata.read(folder / "loop_noise.dat")
     (folder / "loop_noise.dat").rename(folder / f"loop_noise_{stage}.dat")
     gm = abs(value["gm"])
     parameters = {"gm": gm, "r_sense": value["r_track"], "r_bypass": value["r_bypass"], "c1": c1,
                   "cx": value["c_track"] - c1 * (1 + value["a_track"]), "miller_high": value["a_track"],
-                  "miller_low": value["a_low"], "y_swing": (value["y_max"] - value["y_min"]) / 2}
+                  "miller_low": value["a_low"], "y_swing": (value["y_max"] - value["y_min"]) / 2,
+                  "miller_pole_high": value["miller_pole_high"], "miller_pole_low": value["miller_pole_low"]}
     return parameters, frequency, values[:, 0] / gm, value["miller_dc"]
 
 
@@ -157,11 +160,21 @@ def channel_run(folder, code):
     return printed(values, "hpf_khz", name) * 1e3, printed(values, "passband_db", name)
 
 
+def windows():
+    """The sequencer's low-gain and restore windows in clocks, from the RTL's parameter defaults."""
+    text = SEQUENCER.read_text()
+    found = {name: re.findall(rf"parameter int {name} = (\d+)", text) for name in ("FAST_CYCLES", "RESTORE_CYCLES")}
+    if any(len(values) != 1 for values in found.values()):
+        raise BenchError(f"{SEQUENCER} does not set FAST_CYCLES and RESTORE_CYCLES once each")
+    return int(found["FAST_CYCLES"][0]), int(found["RESTORE_CYCLES"][0])
+
+
 def parameters(folder, codes):
     runs = {code: stage_run(folder, code) for code in codes}
     levels = runs[codes[0]]["levels"]
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": float(os.environ["SIGNOFF_TEMP"]),
               "stages": {}, "noise": {}}
+    record["fast_cycles"], record["restore_cycles"] = windows()
     for stage, count in (("coarse", 2), ("fine", 22)):
         r2 = {}
         for code, run in runs.items():
@@ -218,6 +231,8 @@ def main(argv=None):
         print(f"{name}_miller_dc = {miller_dc[name]:.3f}")
         print(f"{name}_miller_low = {stage.miller_low:.4f}")
         print(f"{name}_y_swing_v = {stage.y_swing:.4f}")
+        print(f"{name}_miller_pole_high_khz = {stage.miller_pole_high / 1e3:.3f}")
+        print(f"{name}_miller_pole_low_mhz = {stage.miller_pole_low / 1e6:.3f}")
         print(f"{name}_corner_khz = {stage.corner() / 1e3:.4f}")
     errors = []
     for code in compare:
@@ -259,10 +274,14 @@ def records(channel, folder, offset=20e-3):
         print(f"noise_integrated_code{code}_uv = {channel.integrated_noise(code) * 1e6:.4f}")
 
     first, second = np.meshgrid(codes, codes, indexing="ij")
-    times = channel.settling_time(first.ravel(), second.ravel(), offset).reshape(first.shape)
+    times = channel.settling_time(first.ravel(), second.ravel(), offset, span=30e-6).reshape(first.shape)
     np.savetxt(folder / "model_settling.csv", times * 1e6, fmt="%.4f", delimiter=",",
-               header="settling time in us after a change from the row's code to the column's code, 20 mV input offset")
-    worst = np.unravel_index(np.argmax(times), times.shape)
+               header="settling time in us after a change from the row's code to the column's code, 20 mV input offset; "
+               "inf: still outside the 10 mV band 30 us after the change")
+    print(f"settling_pairs_over_10us = {int(np.sum(times > 10e-6))}")
+    print(f"settling_pairs_unsettled = {int(np.sum(np.isinf(times)))}")
+    # the slowest pair that settles; the unsettled ones are counted above
+    worst = np.unravel_index(np.argmax(np.where(np.isinf(times), -1.0, times)), times.shape)
     print(f"settling_worst_us = {times[worst] * 1e6:.4f}")
     print(f"settling_worst_from = {worst[0]}")
     print(f"settling_worst_to = {worst[1]}")

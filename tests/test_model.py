@@ -8,7 +8,7 @@ from lulvga import model, model_bench
 
 # hand values of the plan: L0 = 2 mS x 10 kohm x 0.85 = 17, tau = 1 Mohm x 5 pF x 101
 HAND = dict(r1=10e3, abuf=0.85, gm=2e-3, r_sense=1e6, r_bypass=20e3, c1=5e-12, cx=0.0,
-            miller_high=100.0, miller_low=1.1, y_swing=1.1)
+            miller_high=100.0, miller_low=1.1, y_swing=1.1, miller_pole_high=150e3, miller_pole_low=50e6)
 
 
 def ideal_taps(count, first_db, abuf=0.85, r1=10e3):
@@ -18,7 +18,7 @@ def ideal_taps(count, first_db, abuf=0.85, r1=10e3):
 def record(**changes):
     stage = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(22, 1).items()}}
     coarse = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(2, 21).items()}}
-    data = {"temperature": 27.0, "stages": {"coarse": coarse, "fine": stage},
+    data = {"temperature": 27.0, "fast_cycles": 4, "restore_cycles": 160, "stages": {"coarse": coarse, "fine": stage},
             "noise": {"frequency": [1e4, 1e6, 1e7], "opamp": [5e-9] * 3, "coarse_loop": [10e-9] * 3,
                       "fine_loop": [10e-9] * 3}}
     for key, value in changes.items():
@@ -69,24 +69,30 @@ def test_taps_decode_as_the_sequencer():
 
 
 def test_low_gain_multiplies_x():
-    stage = model.Stage(r2={0: 17e3}, **{**HAND, "cx": 1e-12})
-    charge = model.Channel.charge(stage, 1e-3, "track")
+    # no loop and no current through R: the charge on X stays while Y falls to the low gain
+    stage = model.Stage(r2={0: 17e3}, **{**HAND, "gm": 0.0, "r_sense": 1e18, "cx": 1e-12})
+    x = 1e-3
+    charge, miller = (1e-12 + 5e-12) * x + 5e-12 * 100 * x, 100 * x
+    for _ in range(2000):
+        charge, miller, out = stage.advance(charge, miller, 0.0, 1.0, "low", 1e-9)
     ratio = (1e-12 + 5e-12 * 101) / (1e-12 + 5e-12 * 2.1)
-    assert model.Channel.x_from_charge(stage, charge, "low") == pytest.approx(1e-3 * ratio, rel=1e-9)
-    assert model.Channel.x_from_charge(stage, charge, "track") == pytest.approx(1e-3, rel=1e-9)
+    assert (charge - 5e-12 * miller) / 6e-12 == pytest.approx(x * ratio, rel=1e-6)
+    assert miller == pytest.approx(1.1 * x * ratio, rel=1e-6)
 
 
-def test_clipped_charge_inverts():
-    stage = model.Stage(r2={0: 17e3}, **{**HAND, "cx": 1e-12})
-    x = np.array([-30e-3, -11e-3, -2e-3, 0.0, 5e-3, 10.9e-3, 20e-3])
-    for mode in ("track", "low"):
-        back = model.Channel.x_from_charge(stage, model.Channel.charge(stage, x, mode), mode)
-        assert back == pytest.approx(x, rel=1e-9, abs=1e-15)
+def test_loop_settles_to_its_operating_point_through_a_clipped_y():
+    # 0.5 V at the stage input puts X far beyond the Miller range at first
+    stage = model.Stage(r2={0: 17e3}, **HAND)
+    charge, miller = 0.0, 0.0
+    for _ in range(20000):
+        charge, miller, out = stage.advance(charge, miller, 0.5, 1.0, "track", 1e-7)
+    assert out == pytest.approx(0.5 / 18, rel=1e-4)
+    assert miller == pytest.approx(1.1)
 
 
 def test_settling_converges_to_the_new_point():
     channel = model.from_dict(record())
-    times, trace, final = channel.settle(np.array([5, 35]), np.array([35, 5]), 20e-3)
+    times, trace, final = channel.settle(np.array([5, 35]), np.array([35, 5]), 20e-3, step=5e-9, span=300e-6)
     # operating point: each stage divides its DC gain by 1 + L0
     gain = 10 ** (5 / 20) / 18 / 18
     assert final[1] == pytest.approx(20e-3 * gain, rel=1e-3)
@@ -137,6 +143,11 @@ def test_missing_noise_fails():
     data["noise"]["opamp"] = [5e-9, 5e-9]
     with pytest.raises(ValueError):
         model.from_dict(data)
+
+
+def test_windows_come_from_the_rtl():
+    fast, restore = model_bench.windows()
+    assert 1 <= fast < restore
 
 
 def test_printed_value_must_be_a_number():
