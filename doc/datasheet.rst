@@ -195,6 +195,11 @@ Gain and response
 
 .. image:: response.png
 
+At code 0 the response peaks about 3 dB above its passband near 75 MHz, where the two
+cascaded V-I loops are near their crossover, so its -3 dB bandwidth reads far above the
+20 MHz that the specification asks for. The peaking is 0.35 dB at code 21 and 0.14 dB at
+code 42 (channel_ac at typical, 2026-12-23).
+
 Sequencer timing
 ----------------
 
@@ -205,7 +210,11 @@ clocks (8 us). A code change inside either window starts the sequence over, and 
 decodes to the same setting (for example 50 to 63) starts nothing. Reset sets code 0 and runs the
 sequence once, so the channel must be given 8.3 us after reset is released before its offset is
 within specification. The output is within 10 mV of its new operating point within 10 us of a
-30 dB step at every corner with 20 mV of input offset (see the table).
+30 dB step (code 5 to 35 and back) at every corner with 20 mV of input offset (see the table).
+This does not hold for every code pair. A step from code 21 to 20, where the coarse stage
+switches down, settles in 4.95 us at typical, but at slow_cold it leaves 11.8 mV at the output
+22 us after the step, which the tracking loop removes with a time constant of about 56 us
+(recorded bench settling_worst_pair of 2026-12-23, see the design notes).
 
 .. image:: settling.png
 

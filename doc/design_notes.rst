@@ -989,7 +989,34 @@ and the slowest pair is the coarse stage's switch from 21 dB to 0 dB with the fi
 0 to tap 20. That pair was run on transistors as the recorded bench settling_worst_pair (``make
 settling-worst-pair``), see below.
 
-WORST_PAIR_TEXT
+The recorded bench settling_worst_pair (``make settling-worst-pair`` of 2026-12-23, extracted
+offset loop, 20 mV input offset, both steps from the operating point) gave 4.95 us for 21 to 20
+and 1.10 us for 20 to 21 at typical. At slow_cold the step from 21 to 20 did not settle: the
+output was still 11.8 mV from its operating point 22 us after the step, so the bench stopped
+there and the step back was not run. The specification's settling row holds the 30 dB step
+only, and that step is met at every corner, but a 1 dB step across the coarse boundary is not.
+
+The waveforms show why. The coarse stage drops from 21 dB to 0 dB, its X jumps to about 0.2 V in
+the low-gain window, and the channel's output swings by 0.4 V. The fine stage's Miller output
+clips at -0.99 V, and in the restore window it crawls back at about 0.15 V/us, so
+the fine stage's X is still 1.6 mV from its point when the bypass opens at 8.2 us. Opening the
+bypass switches then kicks X by a further -0.9 mV. The 2.5 mV left at X gives about 12 mV at the
+output, which only the tracking loop removes, with a time constant of about 56 us at slow_cold.
+Three variants of the sequencer were run on this pair at slow_cold, from scratch configurations
+that are not kept in the project:
+
+1. Restore window 9.5 us (RESTORE_CYCLES 190): settled in 9.80 us, with 7.4 mV left at 22 us.
+   The margin to 10 us is 0.2 us, too little to adopt.
+2. Low-gain window 2 clocks (FAST_CYCLES 2): not settled, 12.1 mV left at 22 us.
+3. Low-gain window 1 clock: not settled, 12.7 mV left at 22 us. The 30 dB step at slow_cold
+   took 4.91 us with it, against 5.08 us with 4 clocks.
+
+The low-gain window is therefore not the cause, and a longer restore helps only by the time it
+adds. A fix needs a faster restore of the fine stage after its Miller output clips, or bypass
+switches that kick X less (a dummy switch, or a bypass whose switch sits at the output end of a
+longer R_bypass), and both are in the drawn cell. We leave the design as it is, and the
+datasheet states that the 10 us settling holds for the 30 dB step and not for every code pair
+at slow_cold.
 
 The planted fault coarse_centre_width draws the coarse string's centre resistor 2 um wide. On a
 patched copy, ``signoff sim signoff/lulvga.toml gain_steps --corner typical`` of 2026-12-23 gave

@@ -105,7 +105,8 @@ plan as written.
      - miller_amp bench (high, low, restore and common mode)
 
 A review of the built first cut read its netlists, logs and waveforms. Its findings are
-numbered F1 to F7.
+numbered F1 to F7. F8 came from the model's settling record over every code pair, run again on
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +180,13 @@ numbered F1 to F7.
        sits at 0.202, 0.164 and 0.246 V, with 130, 232 and 32 mV to the bound and about 60 mV
        above the sinks' Vdsat.
      - ``make levels`` (fold node and its margin at each corner)
+   * - F8
+     - A step from code 21 to 20 with 20 mV of input offset at slow_cold leaves 11.8 mV at the
+       output 22 us later. The fine stage's Miller output clips in the low-gain window and has
+       not recovered when the restore window closes, and opening the bypass kicks X by a
+       further -0.9 mV.
+     - beyond the specification's step
+     - None yet: a longer restore (9.5 us) settles it in 9.80 us, with too little margin, and
+       the fix belongs in the drawn cell (see the design notes). The datasheet states the
+       limit.
+     - recorded bench settling_worst_pair (``make settling-worst-pair``)
