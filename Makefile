@@ -80,9 +80,11 @@ $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
 	grep -q 'FAST_CYCLES(40)' $(@D)/lulvga_sequencer_cosim.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $(@D)/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 
-# the model's slowest code pair (21 to 20 and back) on transistors, at typical and slow_cold
+# the model's slowest code pairs on transistors: 21 to 20 and back at typical and slow_cold,
+# and 0 to 40 and back at slow_cold
 settling-worst-pair: setup rtl layout
 	$(SIGNOFF) sim -j 2 signoff/lulvga.toml settling_worst_pair --corner typical,slow_cold --samples 0
+	$(SIGNOFF) sim signoff/lulvga.toml settling_slow_pair --corner slow_cold --samples 0
 
 settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical

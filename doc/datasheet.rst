@@ -180,13 +180,13 @@ with the transistors):
      - 71 uV rms
      - 65 uV rms
      - 76 uV rms
-   * - Settling, slowest of all 43 by 43 code pairs (21 to 20)
-     - 3.4 us
-     - 5.6 us
-     - 2.0 us
+   * - Settling, slowest of all 43 by 43 code pairs
+     - 3.8 us (21 to 20)
+     - 9.4 us (0 to 40)
+     - 2.4 us (21 to 20)
 
-The model's settling is a ranking of the code pairs: on transistors the 30 dB step takes 30 to
-40 % longer than in the model.
+The model's settling is a ranking of the code pairs and not a bound: on transistors the 30 dB
+step takes 1.6 to 1.9 times as long as in the model.
 
 Gain and response
 -----------------

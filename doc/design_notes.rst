@@ -942,6 +942,10 @@ loop extracted, every tap measured):
      - 88.3, 1.25
      - 87.6, 1.22
      - 86.1, 1.31
+   * - Miller closed-loop pole at high gain (kHz)
+     - 198
+     - 152
+     - 261
    * - Channel corner, model and transistors, code 42 (kHz)
      - 7.47, 7.49
      - 4.44, 4.46
@@ -967,13 +971,17 @@ loop extracted, every tap measured):
      - 707, 79.2, 65.2
      - 832, 93.7, 75.7
    * - Settling, slowest of the 43 by 43 code pairs
-     - 3.42 us (21 to 20)
-     - 5.58 us (21 to 20)
-     - 2.00 us (21 to 20)
+     - 3.77 us (21 to 20)
+     - 9.38 us (0 to 40)
+     - 2.36 us (21 to 20)
+   * - Code pairs over 8 us, over 10 us, unsettled
+     - 0, 0, 0
+     - 42, 0, 0
+     - 0, 0, 0
    * - Settling, 5 to 35, model and transistors (us)
-     - 2.23, 3.79
-     - 2.96, 5.08
-     - 1.61, 2.16
+     - 1.85, 3.79
+     - 2.63, 5.08
+     - 1.34, 2.16
 
 The transistor figures in the table are from the whole run of 2026-12-23. The gain steps of
 the model agree with the gain_steps bench to 0.01 dB. The model reads the noise about 5 % low,
@@ -981,13 +989,16 @@ because it leaves out the cores' current sources and the buffers. model_gain.csv
 model_settling.csv in each run folder hold the gain of every code and the 43 by 43 settling
 times.
 
-The settling record is a ranking, not a bound. The model reads the 5 to 35 step 30 to 40 %
-faster than the transistors, because its stages never clip (the transistor output saturates at
-about ±0.6 V in the low-gain window) and its X jumps at the gain switch, where the transistors'
-X takes the whole 200 ns window to rise. Every pair settles within 10 us in the model,
-and the slowest pair is the coarse stage's switch from 21 dB to 0 dB with the fine stage from tap
-0 to tap 20. That pair was run on transistors as the recorded bench settling_worst_pair (``make
-settling-worst-pair``), see below.
+The settling record is a ranking, not a bound. The model reads the 5 to 35 step in 52 to 62 %
+of the transistors' time, because its stages never clip (the transistor output saturates at
+about ±0.6 V in the low-gain window), its Miller amplifiers never slew (the transistors' X takes
+the whole 200 ns window to rise), and its bypass switches do not kick X when they open. The
+Miller amplifier's closed-loop pole matters: without it the model's slowest pair at slow_cold
+was 5.6 us, and with it the restore is left unfinished at the end of the window. After the
+window the output of a step from any of codes 0 to 20 into code 40 or 42 then sits just outside
+the 10 mV band, and these 42 pairs read 9.2 to 9.4 us (into code 41 it sits just inside). At typical and fast_hot the slowest pair is the coarse stage's switch from 21 dB to
+0 dB with the fine stage from tap 0 to tap 20. Both pairs were run on transistors as recorded
+benches (``make settling-worst-pair``).
 
 The recorded bench settling_worst_pair (``make settling-worst-pair`` of 2026-12-23, extracted
 offset loop, 20 mV input offset, both steps from the operating point) gave 4.95 us for 21 to 20
