@@ -186,7 +186,7 @@ with the transistors):
      - 2.4 us (21 to 20)
 
 The model's settling is a ranking of the code pairs and not a bound: on transistors the 30 dB
-step takes 1.6 to 1.9 times as long as in the model.
+step takes 1.6 to 2.1 times as long as in the model.
 
 Gain and response
 -----------------

@@ -989,7 +989,7 @@ because it leaves out the cores' current sources and the buffers. model_gain.csv
 model_settling.csv in each run folder hold the gain of every code and the 43 by 43 settling
 times.
 
-The settling record is a ranking, not a bound. The model reads the 5 to 35 step in 52 to 62 %
+The settling record is a ranking, not a bound. The model reads the 5 to 35 step in 49 to 62 %
 of the transistors' time, because its stages never clip (the transistor output saturates at
 about ±0.6 V in the low-gain window), its Miller amplifiers never slew (the transistors' X takes
 the whole 200 ns window to rise), and its bypass switches do not kick X when they open. The
