@@ -1022,7 +1022,13 @@ that are not kept in the project:
 3. Low-gain window 1 clock: not settled, 12.7 mV left at 22 us. The 30 dB step at slow_cold
    took 4.91 us with it, against 5.08 us with 4 clocks.
 
-The low-gain window is therefore not the cause, and a longer restore helps only by the time it
+The model's slowest pair at slow_cold, 0 to 40, ran as the recorded bench settling_slow_pair
+(same run): 8.86 us up and 3.18 us down. Its restore does finish (0.3 mV from the point at
+8 us), but opening the bypass kicks the output by 10.5 mV at code 40, just out of the band, and
+it returns at 8.86 us. The same kick is the bump at about 8.3 us in the settling plot of the
+datasheet.
+
+The low-gain window is therefore not the cause of the unsettled pair, and a longer restore helps only by the time it
 adds. A fix needs a faster restore of the fine stage after its Miller output clips, or bypass
 switches that kick X less (a dummy switch, or a bypass whose switch sits at the output end of a
 longer R_bypass), and both are in the drawn cell. We leave the design as it is, and the
