@@ -63,18 +63,27 @@ miller_amp row is measured on the offset loop's schematic. The restore window is
 with 6 us the fine stage's restore had not finished at slow_cold and settling read 19.9 us there
 (see the design notes).
 
-The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 in the bench flow. In
-`signoff sim signoff/lulvga.toml flow --corner typical` of 2026-12-23 it routed with no
-violation in 246 cells (4,013 um² without fill), and its worst slack with 5 % derates was
-38.28 ns for setup at the slow corner and 0.103 ns for hold at the fast corner (see the design
-notes). This run is not yet part of a whole `signoff run`.
+The Python model (lulvga/model.py) takes its parameters from block runs at each corner in the
+bench model and reads the channel's high-pass corner within 0.7 % of the transistors at every
+corner. Its records over every code (`make model-records`) give the gain error against the 1 dB
+line, the input noise integrated from 10 kHz to 10 MHz at codes 0, 21 and 42, and settling over
+all 43 by 43 code pairs; the design notes compare them with the transistors. The slowest pairs
+were then run on transistors: at slow_cold a step from code 21 to 20 leaves 11.8 mV at the
+output after 22 us, so the 10 us settling holds for the specification's 30 dB step but not for
+every code pair (design review F8).
 
-The sequencer's self-checking testbench meets its rows in Icarus (no failed compare over all 4096
-code pairs and every clock of both windows), and its reset test finds no unknown output bit
-(`signoff sim signoff/lulvga.toml sequencer_tb reset_test --corner typical`, 2026-12-23; the
-whole run above predates both benches). A planted off-by-one in the restore count is caught by
-the testbench (see the design notes). signoff/pending lists every row that is not met or not built, with its reason, and the
-design notes keep the design failures, the levels, the noise contributions and the records.
+The sequencer's self-checking testbench compares every output at every clock with a cycle model
+over all 4096 code pairs and changes inside both windows, and its reset test finds no unknown
+output bit, both in Icarus. The bench flow takes the sequencer through the stock OpenROAD flow
+for ihp-sg13g2 and times it at its slow and fast corners with 5 % derates. Four planted faults
+are caught: a dropped digit in the Miller compensation (miller_stability), the coarse string's
+centre resistor at the wrong width (gain_step_max, and the model's gain at code 42 moves), an
+off-by-one in the restore count (sequencer_failures), and a layout fault in the offset loop
+(LVS, in signoff/offset_loop.toml).
+
+doc/datasheet.rst is the datasheet. signoff/pending lists every row that is not met, with its
+reason, and the design notes keep the design failures, the levels, the noise contributions and
+the records.
 
 ## Commands
 
@@ -84,6 +93,7 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
     make signoff    # the sign-off runs: signoff/lulvga.toml, then signoff/offset_loop.toml
     make test       # pytest: sequencer against the decode table, generators, measurement scripts
     make sequencer-tb reset-test   # the sequencer's testbench and reset test in Icarus, about 7 s
+    make model      # the model bench at one corner (CORNER=typical), as any bench name
     make datasheet-plots  # doc/*.png from gain_steps, channel_ac and settling at typical and the tracking_range records
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
@@ -97,7 +107,8 @@ runs at one corner with `make BENCH CORNER=slow_cold` (for example `make settlin
 too long for CI have targets of their own, and their results are in the design notes:
 `make crossings` (each block's shortest bench at three crossings of process, supply,
 temperature and passives), `make tracking-range` (the high-pass corner against input offset),
-`make settling-offsets` and `make settling-long-window`. `make flow` takes the sequencer
+`make settling-offsets`, `make settling-long-window`, `make settling-worst-pair` and
+`make model-records` (the model at every corner). `make flow` takes the sequencer
 through the OpenROAD flow into build/flow and prints the flow bench's figures.
 
 The project needs `signoff`, the sign-off command, on the PATH, together with ngspice 45 (with
@@ -115,9 +126,9 @@ means that everything that failed is on the pending list.
 | cells/ | one SPICE subcircuit per block; the stages and the channel hold instances only |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one per bench, and generated switch levels and probe cells |
-| lulvga/ | the decode table, the measurement scripts (settling time, FFT) the model and its bench, and the flow script |
+| lulvga/ | the decode table, the measurement scripts (settling time, FFT), the model and its bench, and the flow script |
 | flow/ | the sequencer's ORFS design configuration, SDC and flow hooks |
-| scripts/ | generators of the committed SPICE includes, the offset loop's layout and its picture, the Icarus bench runner |
+| scripts/ | generators of the committed SPICE includes, the offset loop's layout, the datasheet's plots and table, the Icarus bench runner |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the sequencer's Icarus testbenches, planted faults and test inputs |
-| doc/ | design review, design notes and layout notes |
+| doc/ | datasheet with its plots, design review, design notes and layout notes |
