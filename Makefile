@@ -11,7 +11,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window settling-worst-pair model-records flow datasheet-plots sequencer-tb reset-test test signoff clean $(BENCHES)
+        settling-offsets settling-long-window settling-worst-pair model-records flow datasheet-plots datasheet-table sequencer-tb reset-test test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -135,6 +135,11 @@ datasheet-plots: setup rtl layout | $(TRACKING_RUNS)
 	$(PLOT) response
 	$(PLOT) settling
 	$(PLOT) tracking
+
+# the datasheet's electrical characteristics from the last whole run in build/signoff/lulvga
+RUN ?= the whole run in build/signoff/lulvga
+datasheet-table:
+	python3 scripts/datasheet_table.py build/signoff/lulvga/spec "$(RUN)" doc/datasheet_characteristics.rst
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
