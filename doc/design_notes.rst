@@ -6,7 +6,7 @@ capacitors. The fine stage's offset loop with its two Miller amplifiers is drawn
 notes), and both stages use that cell, so every channel bench simulates its extracted layout
 (capacitance only). The other blocks are schematics with estimated wire loads. These notes keep
 the values that moved from the plan, the design failures met on the way with their causes and
-fixes, the sequencer's testbenches, and the measured levels and noise. Each figure names its run and says whether the offset
+fixes, the sequencer's testbenches, the measured levels and noise, and HD3 at slow_cold. Each figure names its run and says whether the offset
 loop was the schematic or the extracted layout.
 
 Values moved from the plan
@@ -872,6 +872,168 @@ decks with the candidate op-amp in place.
 4. The present op-amp with its first-cut 100 uA output stage and Cc at 0.57 pF: 51.3 degrees
    at slow_cold but 48.7 at fast_hot, where the fourfold mirror-load area costs phase near the
    175 MHz crossover. The 150 uA output stage brought fast_hot to 51.4 degrees.
+
+HD3 at slow_cold
+----------------
+
+At 0.4 Vppd out each core node swings ±0.116 V about its rest level, and each follower carries
+about ±13 uA of signal current on top of its sink current. HD3 reads -48.2 dBc at code 0 and
+-47.7 dBc at code 42 at slow_cold, against -55.3 and -59.5 at typical and -56.5 and -58.5 at
+fast_hot (signoff sim signoff/lulvga.toml distortion, 2026-12-23, extracted offset loop), where
+the specification's stretch row asks for -50 dBc. Two devices in each core set the figure at
+slow_cold:
+
+* The top sources. The supply is 1.08 V and the core node rests at 0.77 V, which is X (0.30 V)
+  plus the buffer's Vgs of 0.47 V at ss and -40 °C. A top source then has 0.31 V of Vsd at rest
+  and 0.19 V at the positive peak, against a saturation voltage of 0.126 V, and its current bends
+  there.
+* The followers. The bias scales as 1/(µR²), so the follower sinks carry 22 uA against the 40 uA
+  they are sized for, and a follower's current swings between 9 and 35 uA. The V-I loop has a
+  gain of about 25 at the third harmonic (6 MHz), which leaves part of the follower's Vgs
+  curvature at the sense node.
+
+We found this with copies of the distortion deck that signoff generates (kept in build/, not
+committed), which also save every stage node and the current, Vds and saturation voltage of each
+core, buffer and op-amp device. The third harmonic of each stage's differential currents at
+slow_cold, with about 23 uA of fundamental in R1 in every case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Stage and code
+     - Followers and sinks (nA)
+     - Top sources (nA)
+     - Into R1 (nA)
+     - Core node (dBc)
+   * - Fine, code 42
+     - 64
+     - 61
+     - 95
+     - -47.8
+   * - Fine, code 0
+     - 25
+     - 59
+     - 90
+     - -48.3
+   * - Coarse, code 0
+     - 25
+     - 68
+     - 49
+     - -53.6
+
+At code 42 the fine stage's two currents are nearly in quadrature. At code 0 they add in the fine
+stage and partly cancel in the coarse stage. R1 and the offset loop's injector carry their sum to
+within 8 %, and the buffers add less than 0.1 dB, so neither is a source.
+
+The core's rest level cannot simply move down, because fast_hot bounds it from below. There, at
+code 0, a follower's Vds at the peak (core trough less force peak) is 0.15 V against a saturation
+voltage of 0.155 V, and the buffer sinks keep 20 mV above theirs at the output trough, so X
+cannot move down either.
+
+**Attempts.** The figures are HD3 at slow_cold, codes 0 and 42, from the deck copies unless a
+bench is named. The steps come from an AC run of the same copies at codes 0, 1, 19 to 22, 41 and
+42. For the present cells it gives 0.995 dB from code 20 to 21 at slow_cold and 0.994 dB at
+fast_hot, and for attempt 2 the same 1.425 dB as gain_steps.
+
+1. A lower core level. The buffer followers were made four times as wide (31.2 um) and the CMFB
+   replica went from 0.65 to 5 um, which holds X at 0.301 V at slow_cold. The core rests 76 mV
+   lower there, and code 42 reads -51.5 dBc. The core also falls 114 mV at fast_hot, where the
+   followers leave saturation at the code-0 peak (Vds 0.04 to 0.05 V), and HD3 there reads
+   -36.4 dBc, past the binding -40 dBc.
+2. The fine core alone, which leaves the input noise as it is: top sources three times as wide
+   (336 um, saturation voltage 0.102 V) and follower sinks at 60 uA (240/4 um, the same Vdsat).
+   The distortion bench reads -50.6 dBc at code 0 and -51.9 at code 42. The other benches held
+   (table below) except gain_steps at slow_cold, whose largest step reads 1.425 dB, from code 20
+   to 21. A sink's drain conductance at the force node adds gain where the force node swings
+   most, at the fine stage's low codes, so the fine stage's span shrank by about 0.4 dB.
+3. As attempt 2, with the sinks at 480/8 um and their mirror diode at 40/8 um to hold the drain
+   conductance: -50.1 dBc at code 0 and -51.9 at code 42. The step from code 20 to 21 reads
+   1.205 dB at slow_cold and 1.277 dB at fast_hot. Both rows pass, with 0.14 dB left on HD3 and
+   0.02 dB on the gain step, so we did not take it: it spends the margin of a binding row on a
+   stretch row.
+
+Other runs on the way, not counted as attempts:
+
+* The fine sinks alone at 1.9 times their current: -48.0 dBc at code 42. The followers' third
+  harmonic fell from 64 to 7 nA, and the top sources' rose from 61 to 85 nA.
+* The fine top sources alone 1.5 and 3 times as wide: -48.4 and -49.3 dBc at code 42, and -50.3
+  at code 0 for the latter, with the step at fast_hot unchanged.
+* Attempt 2 with top sources twice as wide: -49.8 dBc at code 0.
+* Attempt 2 with sinks at 50 uA (200/4 um): -50.5 and -51.7 dBc, with a 1.298 dB step at
+  fast_hot.
+
+Attempt 2 against the present cells, each bench run once on 2026-12-23 with ``signoff sim
+signoff/lulvga.toml BENCH --corner CORNER --samples 0`` (extracted offset loop). For the present
+cells the distortion and noise figures are reruns of the same day, and the others come from the
+runs in the Noise section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Corner
+     - Present cells
+     - Attempt 2
+   * - HD3, codes 0 and 42, dBc
+     - slow_cold
+     - -48.2, -47.7
+     - -50.6, -51.9
+   * - HD3, codes 0 and 42, dBc
+     - typical
+     - -55.3, -59.5
+     - -56.6, -61.5
+   * - HD3, codes 0 and 42, dBc
+     - fast_hot
+     - -56.5, -58.5
+     - -58.3, -59.8
+   * - bandwidth at code 42, MHz
+     - slow_cold
+     - 23.0
+     - 22.2
+   * - bandwidth at code 42, MHz
+     - fast_hot
+     - 40.9
+     - 37.1
+   * - vi_loop margin, degrees
+     - slow_cold
+     - 54.0
+     - 59.0
+   * - vi_loop margin, degrees
+     - fast_hot
+     - 51.4
+     - 54.6
+   * - cmfb_loop margin, degrees
+     - slow_cold
+     - 56.3
+     - 59.6
+   * - noise, nV/rtHz
+     - fast_hot
+     - 26.482
+     - 26.484
+   * - power, mW
+     - typical
+     - 4.16
+     - 4.21
+   * - gain steps, dB
+     - slow_cold
+     - 0.988 to 0.997
+     - 0.944 to 1.425
+
+The CMFB loop also read 59.3 and 59.8 degrees at typical and fast_hot, and the high-pass corner
+at slow_cold moved from 4.46 to 4.43 kHz. The levels bench kept every margin positive at the
+three corners. The fine core's high-side margin fell by 2 to 5 mV and the follower gate's by 13
+to 25 mV.
+
+The best figure that keeps every row and its margin is -49.3 dBc at code 42 (-50.3 at code 0),
+with the fine top sources alone three times as wide. Only the deck copies and the step run were
+made for it. The row is out of reach in these cells because the two sources pull the design in
+opposite directions. The top sources need headroom that only a lower core level gives, and
+fast_hot has none to spare. The followers need more sink current at slow_cold, which tilts the
+fine stage's gain curve through the sinks' drain conductance. Two changes were not tried. One is
+a fine R2 string retuned for 60 uA sinks at every corner. The other is an X level that follows
+the sinks' saturation voltage, lower at slow_cold only. Both change the level plan or the taps.
 
 Model
 -----
