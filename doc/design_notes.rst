@@ -333,7 +333,10 @@ RESTORE_CYCLES in place of RESTORE_CYCLES - 1, so loop_bypass stays asserted for
 signoff's faults check plants it in a copy and runs the sequencer_failures row there. We ran
 that check (``signoff run --only spec,faults``) on a scratch configuration that held only the
 two logic benches and this fault, and sequencer_tb printed failures = 4566, so the fault was
-caught. The whole sign-off run has not been made with it yet.
+caught. In the whole run of 2026-12-23 (.ci/run on a clean clone of commit 90e97fb) signoff's
+faults check caught it with the same 4566 failures, and caught coarse_centre_width by
+gain_step_max (6.56 to 6.57 dB at the three corners) and miller_compensation by
+miller_stability (1.1 to 4.1 degrees).
 
 Other slips were tried by hand on copies of the RTL outside the project, and were all caught. A
 fine-tap compare off by one (code 21 selecting tap 21 with the coarse stage on) gave 65,798
