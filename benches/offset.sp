@@ -3,10 +3,12 @@ lulvga residual output offset at code 42, input shorted
 .include $ROOT/cells/lulvga_stage_fine.spice
 .include $ROOT/cells/lulvga_channel.spice
 
-* At slow_cold with mismatch ngspice's operating point does not converge, and its transient
-* fallback leaves the slow offset loops unsettled. The loops are therefore settled in a
-* transient, restored (sense resistors bypassed) for 10 us and then tracking for 10 us.
+* The loops are settled in a transient, restored (sense resistors bypassed) for 10 us and
+* then tracking for 10 us, so the offset is read from a settled loop.
 .param code=42 restore=10u
+
+* operating point at slow_cold with mismatch
+.include $ROOT/benches/node_shunt.spice
 
 vdd vdd 0 {vdd}
 

@@ -586,14 +586,23 @@ and at 10 Gohm all 43 converge (``signoff sim signoff/lulvga.toml gain_steps --c
 slow_cold``, 2026-12-23, extracted offset loop, steps 0.988 to 0.997 dB). The benches that
 start from an operating point and judge small signals or levels (gain_steps, channel_ac, noise,
 distortion, vi_loop, cmfb_loop, miller_amp, offset_loop, levels, tracking_range and power) now
-carry a 10 Gohm shunt, which by scaling shifts X's common mode by about 1.4 mV. The settling, offset and
-power_up benches judge the offset loop's own slow settling and carry none.
+carry a 10 Gohm shunt, which by scaling shifts X's common mode by about 1.4 mV. The settling
+and power_up benches judge the offset loop's own slow settling and carry none.
 
 The offset and settling benches keep their own transients for the case where an operating
 point falls back: the offset bench restores and then tracks for 10 us each and prints the drift
 of the tracking half, and the settling bench settles each step run at its first code (see
-Settling). They are the only benches whose logs may show the fallback, and in the whole run of
-2026-12-23 only the offset bench's runs used it.
+Settling). They are the only benches that leave the fallback selected.
+
+**Five residual-offset runs used the transient fallback.** In the whole run of 2026-12-23
+(commit 90e97fb) the operating point of 5 of the offset bench's 60 runs (slow_cold samples 5,
+7, 14, 15 and 16) converged only through ngspice's transient fallback, so those figures were
+not signed off, though the bench's own transient had settled the loops (3.48 mV at most). The
+offset bench now carries the 10 Gohm node shunt too. In ``signoff sim signoff/lulvga.toml
+offset`` of 2026-12-23 (extracted offset loop, 20 samples at each corner) every operating
+point converged by gmin or source stepping, none fell back, and the worst offset moved from
+3.48 to 3.46 mV at slow_cold (3.21 mV at typical, 3.02 mV at fast_hot), with at most 0.14 mV of
+drift over the tracking half.
 
 **The noise bench printed no figure.** A one-point noise sweep gives a scalar, which the bench
 indexed. It now takes the mean of the one point.

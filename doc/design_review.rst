@@ -128,7 +128,8 @@ transistors.
        node to ground, which converges every code at slow_cold and, by scaling, moves X's common mode by
        about 1.4 mV. The static benches deselect the fallback, so an operating point that
        fails also fails its row. The offset and settling benches settle the loops in a
-       transient of their own where the fallback would run.
+       transient of their own where the fallback would run, and the offset bench carries the
+       shunt too.
      - every bench with an operating point; the whole run's notes
    * - F2
      - A state with both Miller outputs near 0.05 V was found by an operating point with the
