@@ -143,7 +143,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-23 (.ci/run
-on a clean clone of commit 90e97fb), over the three corners, and the table is written from its
+on a clean clone of commit 053642c), over the three corners, and the table is written from its
 run folders by ``make datasheet-table``. "extracted core" means the channel with its offset loops
 simulated from the drawn layout (capacitance only) and the other blocks on their schematics. Rows
 over mismatch give the least and greatest sample and no typical value.
@@ -151,10 +151,7 @@ over mismatch give the least and greatest sample and no typical value.
 .. include:: datasheet_characteristics.rst
 
 The input noise misses the specification's stretch goal of 25 nV/rtHz at fast_hot, and HD3 at
-slow_cold misses its stretch goal of -50 dBc. Neither gates a release. In five of the 60 output
-offset runs (slow_cold) the operating point converged only through ngspice's transient
-fallback. The bench settles the loops in its own 20 us transient before it reads the offset,
-but those five figures (0.14 to 2.66 mV) are not signed off.
+slow_cold misses its stretch goal of -50 dBc. Neither gates a release.
 
 From the model, which takes its parameters from block runs at each corner (``make
 model-records`` of 2026-12-23, offset loop extracted; see the design notes for how it compares

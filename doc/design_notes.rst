@@ -333,7 +333,7 @@ RESTORE_CYCLES in place of RESTORE_CYCLES - 1, so loop_bypass stays asserted for
 signoff's faults check plants it in a copy and runs the sequencer_failures row there. We ran
 that check (``signoff run --only spec,faults``) on a scratch configuration that held only the
 two logic benches and this fault, and sequencer_tb printed failures = 4566, so the fault was
-caught. In the whole run of 2026-12-23 (.ci/run on a clean clone of commit 90e97fb) signoff's
+caught. In the whole run of 2026-12-23 (.ci/run on a clean clone of commit 053642c) signoff's
 faults check caught it with the same 4566 failures, and caught coarse_centre_width by
 gain_step_max (6.56 to 6.57 dB at the three corners) and miller_compensation by
 miller_stability (1.1 to 4.1 degrees).
@@ -602,7 +602,11 @@ offset bench now carries the 10 Gohm node shunt too. In ``signoff sim signoff/lu
 offset`` of 2026-12-23 (extracted offset loop, 20 samples at each corner) every operating
 point converged by gmin or source stepping, none fell back, and the worst offset moved from
 3.48 to 3.46 mV at slow_cold (3.21 mV at typical, 3.02 mV at fast_hot), with at most 0.14 mV of
-drift over the tracking half.
+drift over the tracking half. The whole run of 2026-12-23 on commit 053642c gave the same
+3.46 mV, and no run of any bench there used the fallback. We read the output of slow_cold
+sample 17 (the worst) over the whole transient from a copy of its deck: it holds 3.47 mV through
+the restore, steps by 0.34 mV when the bypass opens and is back within 0.04 mV of 3.46 mV
+after 2 us.
 
 **The noise bench printed no figure.** A one-point noise sweep gives a scalar, which the bench
 indexed. It now takes the mean of the one point.

@@ -31,13 +31,12 @@ amplifiers' loops in a generated copy of the offset loop's schematic.
 ## Results
 
 From the whole run `signoff run signoff/lulvga.toml` of 2026-12-23 in CI (.ci/run on a clean
-clone of commit 90e97fb), worst over the typical, slow_cold and fast_hot corners and the
+clone of commit 053642c), worst over the typical, slow_cold and fast_hot corners and the
 mismatch samples that each row asks for. Every analog figure comes from the channel with its
 offset loops extracted from the drawn layout and the other blocks on their schematics. The
 model's row holds the model against that channel, and the sequencer's rows come from Icarus and
-from the stock OpenROAD flow. In 5 of the residual offset's 60 runs (slow_cold) the operating
-point converged only through ngspice's transient fallback; the bench settles the loops in its
-own transient, and signoff/pending lists those five figures as not signed off.
+from the stock OpenROAD flow. No bench's operating point came from ngspice's transient
+fallback.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -49,7 +48,7 @@ own transient, and signoff/pending lists those five figures as not signed off.
 | Settling at typical | at most 10 us | 3.79 us | typical | met |
 | Settling | at most 10 us | 5.08 us | slow_cold | met |
 | Settling over mismatch | at most 10 us | 4.00 us | typical, sample 1 of 5 | met |
-| Residual offset, code 42 | at most 20 mV | 3.48 mV | slow_cold, sample 17 of 20 | met |
+| Residual offset, code 42 | at most 20 mV | 3.46 mV | slow_cold, sample 17 of 20 | met |
 | HD3, codes 0 and 42 | at most -40 dBc | -47.7 dBc | slow_cold, code 42 | met |
 | Power | at most 7 mW | 4.16 mW | typical | met |
 | V-I loop phase margin | at least 45 deg | 51.4 deg | fast_hot | met |
@@ -109,7 +108,7 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
-SIGNOFF OPEN. The whole run of 2026-12-23 (commit 90e97fb) took 34.1 minutes on 8 cores and
+SIGNOFF OPEN. The whole run of 2026-12-23 (commit 053642c) took 30.8 minutes on 8 cores and
 ended SIGNOFF PASS for the channel and for the drawn offset loop. The two stretch rows are
 printed as missed and gate nothing.
 
