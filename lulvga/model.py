@@ -211,9 +211,12 @@ class Channel:
             for number, (stage, gain) in enumerate(zip(stages, gains)):
                 charge, miller = states[number]
                 stage_gain = gain[1] if now >= latency else gain[0]
-                track = stage.advance(charge, miller, signal, stage_gain, "track", step)
                 moved = stage.advance(charge, miller, signal, stage_gain, mode, step)
-                charge, miller, signal = (np.where(changed, new, old) for new, old in zip(moved, track))
+                if mode != "track":
+                    # a pair whose code stays keeps tracking through the windows
+                    track = stage.advance(charge, miller, signal, stage_gain, "track", step)
+                    moved = (np.where(changed, new, old) for new, old in zip(moved, track))
+                charge, miller, signal = moved
                 states[number] = (charge, miller)
             trace[index] = signal
         return times, trace, final
