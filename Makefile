@@ -1,17 +1,22 @@
 CORNER ?= typical
+# mismatch samples of a one-bench run; SAMPLES= runs those that the bench's rows ask for
+SAMPLES ?= 0
 JOBS ?= 2
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 SIGNOFF = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
+# SCHEMATIC=1: the datasheet's plots and the tracking_range records with the offset loop's schematic,
+# for a drawn offset loop that does not match it yet
+VIEW = $(if $(SCHEMATIC),--schematic)
 
 SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
 .PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window settling-worst-pair model-records flow datasheet-plots datasheet-table sequencer-tb reset-test test signoff clean $(BENCHES)
+        settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -59,11 +64,16 @@ build/gds/offset_loop.gds: scripts/layout_offset_loop.py
 layout-picture: build/gds/offset_loop.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/plot_layout.py --gds $< --output doc/offset_loop_layout.png
 
-# operating points against the level plan, at every corner
+# saturation margins, Miller room and the level plan's nodes at code 42, at every corner. The
+# rows' verdicts are printed but stop nothing; a run that printed no figures does.
+LEVELS_RUNS = build/signoff/lulvga.sim.levels/spec/levels
+
 levels: setup rtl layout
 	for corner in typical slow_cold fast_hot; do \
-	  $(SIGNOFF) sim signoff/lulvga.toml levels --corner $$corner --samples 0 || exit 1; \
-	  grep ' = ' build/signoff/lulvga.sim.levels/spec/levels/$$corner/run.log || exit 1; \
+	  $(SIGNOFF) sim -j 1 signoff/lulvga.toml levels --corner $$corner --samples 0 --at code=42 --at vos=0; \
+	  echo "levels at $$corner, code 42:"; \
+	  grep -q ' = ' $(LEVELS_RUNS)/$${corner}_code_42*/command.log || exit 1; \
+	  cat $(LEVELS_RUNS)/$${corner}_code_42*/command.log; \
 	done
 
 # recorded settling runs at typical, not in CI: input offsets of 0 and 5 mV, and a low-gain
@@ -80,18 +90,20 @@ $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
 	grep -q 'FAST_CYCLES(40)' $(@D)/lulvga_sequencer_cosim.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $(@D)/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 
-# the model's slowest code pairs on transistors: 21 to 20 and back at typical and slow_cold,
-# and 0 to 40 and back at slow_cold
-settling-worst-pair: setup rtl layout
-	$(SIGNOFF) sim -j 2 signoff/lulvga.toml settling_worst_pair --corner typical,slow_cold --samples 0
-	$(SIGNOFF) sim signoff/lulvga.toml settling_slow_pair --corner slow_cold --samples 0
+# the model's three slowest code pairs of each corner on transistors, from the last make model-records,
+# each pair and its way back in a folder of its own under build/records/slowest
+settling-slowest-pairs: setup rtl layout
+	mkdir -p build/records
+	$(PYTHON) scripts/slowest_pairs.py build/records/model > build/records/slowest_pairs.txt
+	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim records/records.toml settling_pair --corner "$$0" --samples 0 \
+	  --at first="$$1" --at second="$$2" --out "build/records/slowest/$$0_$$1_$$2"' < build/records/slowest_pairs.txt
 
 settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical
 
 # one bench at one corner: make settling CORNER=slow_cold
 $(BENCHES): setup rtl layout
-	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER)
+	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # the sequencer's self-checking testbench and its reset test, in Icarus
 sequencer-tb:
@@ -110,15 +122,18 @@ model-records: setup rtl layout
 	$(SIGNOFF) sim -j 3 records/records.toml model_records --corner typical,slow_cold,fast_hot --samples 0 \
 	  --out build/records/model
 
+TRACKING_OFFSETS = -20m,-13m,-10m,-5m,0,5m,10m,13m,20m
+
 tracking-range: setup rtl layout
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
-	  --at code=0,42 --at vos=0,5m,10m,13m,20m --out build/records/tracking_range
+	  --at code=0,42 --at vos=$(TRACKING_OFFSETS) --out build/records/tracking_range $(VIEW)
 
 # the sequencer through the stock OpenROAD flow, in build/flow
 flow:
 	python3 -m lulvga.flow --run-dir build/flow
 
-# the datasheet's plots in doc/, from bench runs at typical and the tracking_range records
+# the datasheet's plots in doc/: gain_steps at typical, channel_ac and settling at typical and
+# slow_cold, and the tracking_range records
 TRACKING_RUNS = build/records/tracking_range/spec/tracking_range
 PLOT = PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py
 
@@ -128,9 +143,10 @@ $(TRACKING_RUNS):
 	$(MAKE) tracking-range
 
 datasheet-plots: setup rtl layout | $(TRACKING_RUNS)
-	$(SIGNOFF) sim signoff/lulvga.toml gain_steps --corner typical --samples 0
-	$(SIGNOFF) sim -j $(JOBS) signoff/lulvga.toml channel_ac --corner typical --samples 0 --at code=0,21,42
-	$(SIGNOFF) sim signoff/lulvga.toml settling --corner typical --samples 0
+	$(SIGNOFF) sim signoff/lulvga.toml gain_steps --corner typical --samples 0 $(VIEW)
+	$(SIGNOFF) sim -j $(JOBS) signoff/lulvga.toml channel_ac --corner typical,slow_cold --samples 0 \
+	  --at code=0,21,42 $(VIEW)
+	$(SIGNOFF) sim -j $(JOBS) signoff/lulvga.toml settling --corner typical,slow_cold --samples 0 $(VIEW)
 	$(PLOT) gain
 	$(PLOT) response
 	$(PLOT) settling

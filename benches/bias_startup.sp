@@ -21,11 +21,11 @@ xbias vdd 0 nbias pbias bias
 vcopy vdd copy 0
 xmcopy copy nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xcoarse vdd 0 inp inn midp midn nbias pbias coarse_hi miller_low loop_bypass lulvga_stage_coarse
+xcoarse vdd 0 inp inn midp midn nbias pbias coarse_hi miller_low_c loop_bypass_c lulvga_stage_coarse
 xfine vdd 0 midp midn outp outn nbias pbias
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10
 + fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
-+ miller_low loop_bypass lulvga_stage_fine
++ miller_low_f loop_bypass_f lulvga_stage_fine
 cload outp outn 1p
 
 .control

@@ -21,20 +21,21 @@ rsn cm inn 1k
 .subckt static_levels coarse_hi
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8
 + fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16
-+ fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low loop_bypass
++ fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low_c loop_bypass_c miller_low_f loop_bypass_f
 + params: code=0
 .include $ROOT/benches/switch_levels.spice
 .ends static_levels
 xlevels coarse_hi fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6
 + fine_sel7 fine_sel8 fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13 fine_sel14
-+ fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low
-+ static_bypass static_levels code={code}
-vbypass loop_bypass 0 pwl(0 {vdd} {restore} {vdd} {restore+2n} 0)
++ fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low_c
++ static_bypass_c miller_low_f static_bypass_f static_levels code={code}
+vbypass_c loop_bypass_c 0 pwl(0 {vdd} {restore} {vdd} {restore+2n} 0)
+vbypass_f loop_bypass_f 0 pwl(0 {vdd} {restore} {vdd} {restore+2n} 0)
 
 xchannel vdd 0 inp inn outp outn coarse_hi
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10
 + fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
-+ miller_low loop_bypass lulvga_channel
++ miller_low_c loop_bypass_c miller_low_f loop_bypass_f lulvga_channel
 
 * differential load
 cload outp outn 1p

@@ -34,16 +34,16 @@ rsn source inn 1k
 xsequencer vdd 0 clk rst_n code0 code1 code2 code3 code4 code5 coarse_hi fine_sel0 fine_sel1
 + fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10
 + fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18
-+ fine_sel19 fine_sel20 fine_sel21 miller_low loop_bypass sequencer_drive
++ fine_sel19 fine_sel20 fine_sel21 miller_low_c loop_bypass_c miller_low_f loop_bypass_f sequencer_drive
 
 xchannel vdd 0 inp inn outp outn coarse_hi fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4
 + fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13
 + fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
-+ miller_low loop_bypass lulvga_channel
++ miller_low_c loop_bypass_c miller_low_f loop_bypass_f lulvga_channel
 cload outp outn 1p
 
 .control
-save outp outn vdd miller_low loop_bypass
+save outp outn vdd miller_low_c loop_bypass_c miller_low_f loop_bypass_f
 + xchannel.xcoarse.xloop.yp xchannel.xcoarse.xloop.yn xchannel.xfine.xloop.yp xchannel.xfine.xloop.yn
 tran 20n 60u 0 20n uic
 let offset = v(outp) - v(outn)
@@ -81,6 +81,6 @@ echo "offset_code0_mv = $&offset0"
 echo "offset_code42_mv = $&offset42"
 echo "drift_last_2us_mv = $&drift"
 echo "offset_mv = $&offset_worst"
-wrdata power_up.dat offset vdd miller_low loop_bypass xchannel.xcoarse.xloop.yp xchannel.xcoarse.xloop.yn xchannel.xfine.xloop.yp xchannel.xfine.xloop.yn
+wrdata power_up.dat offset vdd miller_low_c loop_bypass_c miller_low_f loop_bypass_f xchannel.xcoarse.xloop.yp xchannel.xcoarse.xloop.yn xchannel.xfine.xloop.yp xchannel.xfine.xloop.yn
 .endc
 .end

@@ -26,7 +26,7 @@ vdd vdd 0 {vdd}
 xchannel vdd 0 inp inn outp outn coarse_hi fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4
 + fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13
 + fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
-+ miller_low loop_bypass lulvga_channel
++ miller_low_c loop_bypass_c miller_low_f loop_bypass_f lulvga_channel
 
 * differential load
 cload outp outn 1p
@@ -53,22 +53,23 @@ vcode5 code5 0 pwl(0 {vdd*bit5_first} {step} {vdd*bit5_first} {step+1n} {vdd*bit
 xlogic vdd 0 clk rst_n code0 code1 code2 code3 code4 code5 a_coarse_hi a_fine_sel0 a_fine_sel1
 + a_fine_sel2 a_fine_sel3 a_fine_sel4 a_fine_sel5 a_fine_sel6 a_fine_sel7 a_fine_sel8
 + a_fine_sel9 a_fine_sel10 a_fine_sel11 a_fine_sel12 a_fine_sel13 a_fine_sel14 a_fine_sel15
-+ a_fine_sel16 a_fine_sel17 a_fine_sel18 a_fine_sel19 a_fine_sel20 a_fine_sel21 a_miller_low
-+ a_loop_bypass sequencer_logic
++ a_fine_sel16 a_fine_sel17 a_fine_sel18 a_fine_sel19 a_fine_sel20 a_fine_sel21 a_miller_low_c
++ a_loop_bypass_c a_miller_low_f a_loop_bypass_f sequencer_logic
 
 * static switch levels at the first code
 .subckt static_levels coarse_hi
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8
 + fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16
-+ fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low loop_bypass
-+ params: code=0
++ fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low_c loop_bypass_c miller_low_f
++ loop_bypass_f params: code=0
 .include $ROOT/benches/switch_levels.spice
 .ends static_levels
 xfirst first_coarse_hi first_fine_sel0 first_fine_sel1 first_fine_sel2 first_fine_sel3
 + first_fine_sel4 first_fine_sel5 first_fine_sel6 first_fine_sel7 first_fine_sel8
 + first_fine_sel9 first_fine_sel10 first_fine_sel11 first_fine_sel12 first_fine_sel13
 + first_fine_sel14 first_fine_sel15 first_fine_sel16 first_fine_sel17 first_fine_sel18
-+ first_fine_sel19 first_fine_sel20 first_fine_sel21 first_miller_low first_loop_bypass
++ first_fine_sel19 first_fine_sel20 first_fine_sel21 first_miller_low_c first_loop_bypass_c
++ first_miller_low_f first_loop_bypass_f
 + static_levels code={first}
 
 * switch inputs: static until handover, then the sequencer's
@@ -95,16 +96,21 @@ bselect_fine_sel18 h_fine_sel18 0 v = time < {handover} ? v(first_fine_sel18) : 
 bselect_fine_sel19 h_fine_sel19 0 v = time < {handover} ? v(first_fine_sel19) : v(a_fine_sel19)
 bselect_fine_sel20 h_fine_sel20 0 v = time < {handover} ? v(first_fine_sel20) : v(a_fine_sel20)
 bselect_fine_sel21 h_fine_sel21 0 v = time < {handover} ? v(first_fine_sel21) : v(a_fine_sel21)
-bselect_miller_low h_miller_low 0 v = time < {handover} ? v(first_miller_low) : v(a_miller_low)
+bselect_miller_low_c h_miller_low_c 0 v = time < {handover} ? v(first_miller_low_c) : v(a_miller_low_c)
+bselect_miller_low_f h_miller_low_f 0 v = time < {handover} ? v(first_miller_low_f) : v(a_miller_low_f)
 * The presettle bypass opens with a 2 ns edge; a zero-time edge stopped ngspice at slow_cold.
-bselect_loop_bypass h_loop_bypass 0 v = time < {handover}
-+ ? max(v(first_loop_bypass), {vdd}*max(0, min(1, ({presettle} - time)/2n))) : v(a_loop_bypass)
+bselect_loop_bypass_c h_loop_bypass_c 0 v = time < {handover}
++ ? max(v(first_loop_bypass_c), {vdd}*max(0, min(1, ({presettle} - time)/2n))) : v(a_loop_bypass_c)
+bselect_loop_bypass_f h_loop_bypass_f 0 v = time < {handover}
++ ? max(v(first_loop_bypass_f), {vdd}*max(0, min(1, ({presettle} - time)/2n))) : v(a_loop_bypass_f)
 
 * kit buffers to the switch gates
 xdrivers vdd 0 h_coarse_hi h_fine_sel0 h_fine_sel1 h_fine_sel2 h_fine_sel3 h_fine_sel4
 + h_fine_sel5 h_fine_sel6 h_fine_sel7 h_fine_sel8 h_fine_sel9 h_fine_sel10 h_fine_sel11
 + h_fine_sel12 h_fine_sel13 h_fine_sel14 h_fine_sel15 h_fine_sel16 h_fine_sel17 h_fine_sel18
-+ h_fine_sel19 h_fine_sel20 h_fine_sel21 h_miller_low h_loop_bypass coarse_hi fine_sel0
++ h_fine_sel19 h_fine_sel20 h_fine_sel21 h_miller_low_c h_loop_bypass_c h_miller_low_f h_loop_bypass_f
++ coarse_hi fine_sel0
 + fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9
 + fine_sel10 fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17
-+ fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low loop_bypass switch_drivers
++ fine_sel18 fine_sel19 fine_sel20 fine_sel21 miller_low_c loop_bypass_c miller_low_f loop_bypass_f
++ switch_drivers

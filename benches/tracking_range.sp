@@ -16,7 +16,7 @@ rsn sn inn 1k
 xchannel vdd 0 inp inn outp outn coarse_hi
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10
 + fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
-+ miller_low loop_bypass lulvga_channel
++ miller_low_c loop_bypass_c miller_low_f loop_bypass_f lulvga_channel
 cload outp outn 1p
 
 .include $ROOT/benches/node_shunt.spice

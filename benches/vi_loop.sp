@@ -24,7 +24,7 @@ xc_core vdd 0 c_gatep c_gaten c_sensep c_sensen c_corep c_coren c_cm c_ctrl nbia
 xc_cmfb vdd 0 c_cm c_ctrl nbias pbias cmfb_amp
 xc_buf1 vdd 0 c_corep c_coren midp midn nbias out_buffer
 xc_buf2 vdd 0 c_corep c_coren midp midn nbias out_buffer
-xc_loop vdd 0 midp midn c_corep c_coren nbias pbias miller_low loop_bypass offset_loop
+xc_loop vdd 0 midp midn c_corep c_coren nbias pbias miller_low_c loop_bypass_c offset_loop
 
 * fine stage, broken the same way
 xf_opp vdd 0 midp f_sensep f_drivep nbias pbias vi_opamp
@@ -43,7 +43,7 @@ xf_buf2 vdd 0 f_corep f_coren outp outn nbias out_buffer
 xf_buf3 vdd 0 f_corep f_coren outp outn nbias out_buffer
 xf_buf4 vdd 0 f_corep f_coren outp outn nbias out_buffer
 xf_buf5 vdd 0 f_corep f_coren outp outn nbias out_buffer
-xf_loop vdd 0 outp outn f_corep f_coren nbias pbias miller_low loop_bypass offset_loop
+xf_loop vdd 0 outp outn f_corep f_coren nbias pbias miller_low_f loop_bypass_f offset_loop
 
 * differential load
 cload outp outn 1p

@@ -10,8 +10,12 @@ xrc vgs target vss rhigh w=0.5u l=13.42u
 xmp0 vgs pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1 vgs vgs vss vss sg13_lv_nmos w=0.65u l=0.5u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u
 
-* tail, 20 uA
-xmn2 tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail, 20 uA, from a level of its own
+* At W/L 2 off nbias the tail's vdss passed its vds at fast_hot; W/L 8 at the same current
+* halves its overdrive, and its diode runs at the same density.
+xmp3 taillevel pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn5 taillevel taillevel vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmn2 tail taillevel vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * pair
 xmn3 diode cm tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

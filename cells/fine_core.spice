@@ -3,6 +3,8 @@
 + fine_sel0 fine_sel1 fine_sel2 fine_sel3 fine_sel4 fine_sel5 fine_sel6 fine_sel7 fine_sel8 fine_sel9 fine_sel10 fine_sel11 fine_sel12 fine_sel13 fine_sel14 fine_sel15 fine_sel16 fine_sel17 fine_sel18 fine_sel19 fine_sel20 fine_sel21
 
 * followers; the gatep follower drains into coren
+* wide and short: a low Vgs leaves the op-amp's output its room, and the force node's pole
+* stays well above the V-I loop's crossover
 xmfp coren gatep forcep vss sg13_lv_nmos w=48u l=0.5u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 xmfn corep gaten forcen vss sg13_lv_nmos w=48u l=0.5u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 
@@ -18,7 +20,7 @@ xmb4 sinkbias sinkbias vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=4
 xmsp forcep sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 xmsn forcen sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
-* top sources, 140 uA each: follower plus offset-loop return
+* top sources, about 100 uA each: follower plus offset-loop injector
 xmtp corep ctrl vdd vdd sg13_lv_pmos w=112u l=1u ng=10 as=24.64p ad=21.28p ps=138.8u pd=115.8u
 xmtn coren ctrl vdd vdd sg13_lv_pmos w=112u l=1u ng=10 as=24.64p ad=21.28p ps=138.8u pd=115.8u
 
@@ -27,6 +29,10 @@ xr1p corep cm vss rppd w=1u l=38.421u
 xr1n cm coren vss rppd w=1u l=38.421u
 
 * R2 string, outer tap first; the fine string's segments
+* Each step of the string's own resistance (kit rppd formula) exceeds 1 dB by what the stage takes
+* back, as if 90 to 120 kohm sat across R2: 1.106 dB at the outer tap to 1.010 dB at the centre.
+* From segment 5 on the width is 4 um, so the short segments stay near or above 1 um long and
+* their contact ends do not set their value.
 xrsp0 tapp0 tapp1 vss rppd w=2u l=7.241u
 xrsn0 tapn0 tapn1 vss rppd w=2u l=7.241u
 xrsp1 tapp1 tapp2 vss rppd w=2u l=6.272u

@@ -5,6 +5,9 @@ CODE_MAX = 42
 COARSE_DB = 21
 FINE_TAPS = 22
 
+# offset-loop lines of the coarse and fine stages, in port order; low at rest
+LOOP_LINES = ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
+
 
 def switches(code):
     """Return (coarse_hi, fine tap) for a 6-bit code. Codes above 42 act as 42."""

@@ -120,7 +120,8 @@ class Channel:
     coarse_loop_noise: np.ndarray
     fine_loop_noise: np.ndarray
     fast_cycles: int
-    restore_cycles: int
+    restore_coarse_cycles: int
+    restore_fine_cycles: int
 
     def stages(self, code):
         coarse_tap, fine_tap = taps(code)
@@ -180,14 +181,15 @@ class Channel:
 
         first and second are arrays of codes (one pair each). Returns (time, output, final): the
         differential output against time, and the operating point at the second code. Each stage
-        keeps the charge on X and its Miller output as states (Stage.advance). Stage outputs are
-        not clipped, so the excursion in the low-gain window reads larger than on transistors.
+        keeps the charge on X and its Miller output as states (Stage.advance). Any change of the
+        setting runs both stages' windows, each stage's restore with its own length. Stage outputs
+        are not clipped, so the excursion in the low-gain window reads larger than on transistors.
         """
         first, second = np.atleast_1d(first), np.atleast_1d(second)
         # the code is taken on the next rising edge and the switches change on the one after
         latency = SEQUENCER_LATENCY / CLOCK_HZ
         fast = latency + self.fast_cycles / CLOCK_HZ
-        restore = fast + self.restore_cycles / CLOCK_HZ
+        restore_ends = (fast + self.restore_coarse_cycles / CLOCK_HZ, fast + self.restore_fine_cycles / CLOCK_HZ)
         changed = np.minimum(first, CODE_MAX) != np.minimum(second, CODE_MAX)
         stages = (self.coarse, self.fine)
         gains = [[np.array([stage.gain(taps(code)[index]) for code in codes]) for codes in (first, second)]
@@ -206,9 +208,10 @@ class Channel:
         times = np.arange(0, span + step / 2, step)
         trace = np.empty((times.size, first.size))
         for index, now in enumerate(times):
-            mode = "track" if now < latency else "low" if now < fast else "restore" if now < restore else "track"
             signal = offset
             for number, (stage, gain) in enumerate(zip(stages, gains)):
+                mode = ("track" if now < latency else "low" if now < fast else
+                        "restore" if now < restore_ends[number] else "track")
                 charge, miller = states[number]
                 stage_gain = gain[1] if now >= latency else gain[0]
                 moved = stage.advance(charge, miller, signal, stage_gain, mode, step)
@@ -262,6 +265,7 @@ def from_dict(data):
         return Channel(coarse=stages["coarse"], fine=stages["fine"], temperature=float(data["temperature"]),
                        noise_frequency=arrays["frequency"], opamp_noise=arrays["opamp"],
                        coarse_loop_noise=arrays["coarse_loop"], fine_loop_noise=arrays["fine_loop"],
-                       fast_cycles=int(data["fast_cycles"]), restore_cycles=int(data["restore_cycles"]))
+                       fast_cycles=int(data["fast_cycles"]), restore_coarse_cycles=int(data["restore_coarse_cycles"]),
+                       restore_fine_cycles=int(data["restore_fine_cycles"]))
     except (KeyError, TypeError) as problem:
         raise ValueError(f"parameter record is incomplete: {problem!r}") from problem

@@ -45,14 +45,14 @@ def probe_channel():
     channel = replace_once(channel, ".subckt lulvga_channel vdd vss inp inn outp outn coarse_hi",
                            ".subckt lulvga_channel_probe vdd vss inp inn outp outn coarse_corep coarse_coren"
                            " fine_corep fine_coren coarse_hi", "channel")
-    channel = replace_once(channel, "xcoarse vdd vss inp inn midp midn nbias pbias coarse_hi miller_low loop_bypass"
+    channel = replace_once(channel, "xcoarse vdd vss inp inn midp midn nbias pbias coarse_hi miller_low_c loop_bypass_c"
                            " lulvga_stage_coarse",
                            "xcoarse vdd vss inp inn midp midn coarse_corep coarse_coren nbias pbias coarse_hi"
-                           " miller_low loop_bypass lulvga_stage_coarse_probe", "channel")
+                           " miller_low_c loop_bypass_c lulvga_stage_coarse_probe", "channel")
     channel = replace_once(channel, "xfine vdd vss midp midn outp outn nbias pbias",
                            "xfine vdd vss midp midn outp outn fine_corep fine_coren nbias pbias", "channel")
-    channel = replace_once(channel, "+ miller_low loop_bypass lulvga_stage_fine\n",
-                           "+ miller_low loop_bypass lulvga_stage_fine_probe\n", "channel")
+    channel = replace_once(channel, "+ miller_low_f loop_bypass_f lulvga_stage_fine\n",
+                           "+ miller_low_f loop_bypass_f lulvga_stage_fine_probe\n", "channel")
     channel = replace_once(channel, ".ends lulvga_channel", ".ends lulvga_channel_probe", "channel")
     return "\n".join(["* probe copies written by lulvga.model_bench", coarse, fine, channel])
 
@@ -160,13 +160,17 @@ def channel_run(folder, code):
     return printed(values, "hpf_khz", name) * 1e3, printed(values, "passband_db", name)
 
 
+WINDOWS = ("FAST_CYCLES", "RESTORE_COARSE_CYCLES", "RESTORE_FINE_CYCLES")
+
+
 def windows():
-    """The sequencer's low-gain and restore windows in clocks, from the RTL's parameter defaults."""
+    """The sequencer's low-gain window and each stage's restore window in clocks, from the RTL's
+    parameter defaults: (fast, coarse restore, fine restore)."""
     text = SEQUENCER.read_text()
-    found = {name: re.findall(rf"parameter int {name} = (\d+)", text) for name in ("FAST_CYCLES", "RESTORE_CYCLES")}
+    found = {name: re.findall(rf"parameter int {name} = (\d+)", text) for name in WINDOWS}
     if any(len(values) != 1 for values in found.values()):
-        raise BenchError(f"{SEQUENCER} does not set FAST_CYCLES and RESTORE_CYCLES once each")
-    return int(found["FAST_CYCLES"][0]), int(found["RESTORE_CYCLES"][0])
+        raise BenchError(f"{SEQUENCER} does not set {', '.join(WINDOWS)} once each")
+    return tuple(int(found[name][0]) for name in WINDOWS)
 
 
 def parameters(folder, codes):
@@ -174,7 +178,7 @@ def parameters(folder, codes):
     levels = runs[codes[0]]["levels"]
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": float(os.environ["SIGNOFF_TEMP"]),
               "stages": {}, "noise": {}}
-    record["fast_cycles"], record["restore_cycles"] = windows()
+    record["fast_cycles"], record["restore_coarse_cycles"], record["restore_fine_cycles"] = windows()
     for stage, count in (("coarse", 2), ("fine", 22)):
         r2 = {}
         for code, run in runs.items():

@@ -1,6 +1,7 @@
 """The settling bench's ngspice runs on one corner or mismatch sample, then its measurement."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -34,6 +35,8 @@ DRIFT_SPAN = 5e-6
 
 OUTPUT = "let output = v(outp) - v(outn)"
 LOOPS = ("xchannel.xcoarse.xloop", "xchannel.xfine.xloop")
+# switch gates of the offset loops, top-level nets of benches/settling.sp
+CONTROL_LINES = ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
 
 
 def netlist_text(vvp):
@@ -101,25 +104,37 @@ def settled_before(path, start):
 
 
 def step_run(folder, name, first, second, offset, start, window, presettle, vvp):
-    """Transient from the operating point at first, stepping to second at start; the output in name.dat.
+    """Transient from the operating point at first, stepping to second at start; the output in name.dat,
+    the loops' X and Y in name_loops.dat and the four switch gates in name_control.dat.
     Returns whether its operating point fell back to ngspice's transient op."""
     stop = start + window + 0.1e-6
     parameters = dict(first=first, second=second, step=start, handover=start - HANDOVER_LEAD,
                       presettle=presettle, offset=offset)
     nodes = [f"v({loop}.{node})" for loop in LOOPS for node in ("xp", "xn", "yp", "yn")]
-    control = ["save outp outn " + " ".join(nodes), f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}",
-               "linearize v(outp) v(outn) " + " ".join(nodes), OUTPUT]
+    gates = [f"v({line})" for line in CONTROL_LINES]
+    control = ["save outp outn " + " ".join(nodes + gates), f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}",
+               "linearize v(outp) v(outn) " + " ".join(nodes + gates), OUTPUT]
     for loop, stage in zip(LOOPS, ("coarse", "fine")):
         control += [f"let {stage}_x = v({loop}.xp) - v({loop}.xn)", f"let {stage}_y = v({loop}.yp) - v({loop}.yn)"]
-    control += [f"wrdata {name}.dat output", f"wrdata {name}_loops.dat coarse_x coarse_y fine_x fine_y"]
+    control += [f"wrdata {name}.dat output", f"wrdata {name}_loops.dat coarse_x coarse_y fine_x fine_y",
+                f"wrdata {name}_control.dat " + " ".join(gates)]
     text = simulate(folder, name, parameters, control, vvp)
     return FALLBACK in text
 
 
+def code_number(text):
+    """A gain code from the command line or from signoff, which may write it as 20.0."""
+    value = float(text)
+    if value != int(value) or not 0 <= value < 64:
+        raise argparse.ArgumentTypeError(f"{text} is not a 6-bit code")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--first", type=int, default=5)
-    parser.add_argument("--second", type=int, default=35)
+    # a recorded run may give the pair as signoff parameters (first, second)
+    parser.add_argument("--first", type=code_number, default=os.environ.get("SIGNOFF_FIRST", "5"))
+    parser.add_argument("--second", type=code_number, default=os.environ.get("SIGNOFF_SECOND", "35"))
     parser.add_argument("--offset", type=float, default=20e-3, help="differential input offset in V")
     parser.add_argument("--window", type=float, default=22e-6, help="judged time after each step in s")
     parser.add_argument("--tol", type=float, default=10e-3, help="error band in V")
@@ -147,10 +162,14 @@ def main(argv=None):
         fallback = any(fell_back.values())
         start = args.step_time + (PRESETTLE + TRACKING) * fallback
         runs = (("up", args.first, args.second), ("down", args.second, args.first))
+        # the two step runs are independent, so they run side by side, one ngspice each
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            started = [pool.submit(step_run, folder, name, first, second, args.offset, start, args.window,
+                                   PRESETTLE * fallback, link.name) for name, first, second in runs]
+            fell = [run.result() for run in started]
         drifts = {}
-        for name, first, second in runs:
-            if step_run(folder, name, first, second, args.offset, start, args.window,
-                        PRESETTLE * fallback, link.name) and not fallback:
+        for (name, first, second), fell_back_here in zip(runs, fell):
+            if fell_back_here and not fallback:
                 raise RuntimeError(f"the operating point of run {name} fell back to ngspice's transient op, "
                                    "though the operating-point run converged")
             if fallback:

@@ -11,37 +11,64 @@ import re
 import sys
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-FOLDER = re.compile(r"^(typical|slow_cold|fast_hot)(?:_code_(\d+))?(?:_sample_(\d+))?$")
+FOLDER = re.compile(r"^(typical|slow_cold|fast_hot)(?:_code_(\d+))?(?:_vos_([^_]+))?(?:_sample_(\d+))?$")
 
-# parameter, conditions, bench, figure, code, samples, unit, netlist
+ZERO_CODES = (0, 42)
+LEVEL_CODES = (0, 21, 42)
+OFFSETS = ("-20m", "20m")
+
+# parameter, conditions, bench, figure, codes, offsets, samples, unit, decimals, netlist
+# codes and offsets pool the runs at those values; None takes the runs without that parameter
 ROWS = [
-    ("Gain", "code 0, 1 MHz", "gain_steps", "gain_code0_db", None, False, "dB", "extracted core"),
-    ("Gain", "code 42, 1 MHz", "gain_steps", "gain_code42_db", None, False, "dB", "extracted core"),
-    ("Gain step, smallest", "codes 0 to 42", "gain_steps", "step_min_db", None, False, "dB", "extracted core"),
-    ("Gain step, largest", "codes 0 to 42", "gain_steps", "step_max_db", None, False, "dB", "extracted core"),
-    ("Bandwidth, -3 dB", "code 0, 1 pF differential", "channel_ac", "bw_mhz", 0, False, "MHz", "extracted core"),
-    ("Bandwidth, -3 dB", "code 42, 1 pF differential", "channel_ac", "bw_mhz", 42, False, "MHz", "extracted core"),
-    ("High-pass corner", "code 0, tracking", "channel_ac", "hpf_khz", 0, False, "kHz", "extracted core"),
-    ("High-pass corner", "code 42, tracking", "channel_ac", "hpf_khz", 42, False, "kHz", "extracted core"),
-    ("High-pass corner", "code 0, 10 mismatch samples", "channel_ac", "hpf_khz", 0, True, "kHz", "extracted core"),
-    ("Settling to 10 mV", "30 dB step, 20 mV input offset", "settling", "settle_us", None, False, "us",
+    ("Gain", "code 0, 1 MHz", "gain_steps", "gain_code0_db", None, None, False, "dB", 2, "extracted core"),
+    ("Gain", "code 42, 1 MHz", "gain_steps", "gain_code42_db", None, None, False, "dB", 2, "extracted core"),
+    ("Gain step, smallest", "codes 0 to 42", "gain_steps", "step_min_db", None, None, False, "dB", 3,
      "extracted core"),
-    ("Settling to 10 mV", "as above, 5 mismatch samples", "settling", "settle_us", None, True, "us", "extracted core"),
-    ("Output offset", "code 42, 20 mismatch samples", "offset", "offset_mv", None, True, "mV", "extracted core"),
-    ("HD3", "0.4 Vppd out, 2 MHz, code 0", "distortion", "hd3_dbc", 0, False, "dBc", "extracted core"),
-    ("HD3", "0.4 Vppd out, 2 MHz, code 42", "distortion", "hd3_dbc", 42, False, "dBc", "extracted core"),
-    ("Input noise", "code 42, 1 MHz", "noise", "input_nv", None, False, "nV/rtHz", "extracted core"),
-    ("Supply power", "", "power", "power_mw", None, False, "mW", "extracted core"),
-    ("Phase margin, V-I loop", "worst code", "vi_loop", "pm_deg", None, False, "deg", "extracted core"),
-    ("Phase margin, CMFB loop", "", "cmfb_loop", "pm_deg", None, False, "deg", "extracted core"),
-    ("Phase margin, Miller amplifier", "high and low gain", "miller_amp", "pm_deg", None, False, "deg",
+    ("Gain step, largest", "codes 0 to 42", "gain_steps", "step_max_db", None, None, False, "dB", 3,
+     "extracted core"),
+    ("Bandwidth, -3 dB", "code 0, 1 pF differential", "channel_ac", "bw_mhz", (0,), None, False, "MHz", 0,
+     "extracted core"),
+    ("Bandwidth, -3 dB", "code 42, 1 pF differential", "channel_ac", "bw_mhz", (42,), None, False, "MHz", 1,
+     "extracted core"),
+    ("High-pass corner", "code 0, tracking", "channel_ac", "hpf_khz", (0,), None, False, "kHz", 2, "extracted core"),
+    ("High-pass corner", "code 42, tracking", "channel_ac", "hpf_khz", (42,), None, False, "kHz", 2,
+     "extracted core"),
+    ("High-pass corner", "codes 0 and 42, -20 and +20 mV input offset", "channel_ac", "hpf_khz", ZERO_CODES,
+     OFFSETS, False, "kHz", 2, "extracted core"),
+    ("High-pass corner", "code 0, 10 mismatch samples", "channel_ac", "hpf_khz", (0,), None, True, "kHz", 2,
+     "extracted core"),
+    ("Settling to 10 mV", "5 to 35 and back, 20 mV input offset", "settling", "settle_us", None, None, False,
+     "us", 2, "extracted core"),
+    ("Settling to 10 mV", "as above, 5 mismatch samples", "settling", "settle_us", None, None, True, "us", 2,
+     "extracted core"),
+    ("Settling to 10 mV", "21 to 20 and back, 20 mV input offset", "settling_21_20", "settle_us", None, None,
+     False, "us", 2, "extracted core"),
+    ("Settling to 10 mV", "0 to 42 and back, 20 mV input offset", "settling_0_42", "settle_us", None, None,
+     False, "us", 2, "extracted core"),
+    ("Output offset", "code 42, 20 mismatch samples", "offset", "offset_mv", None, None, True, "mV", 2,
+     "extracted core"),
+    ("HD3", "0.4 Vppd out, 2 MHz, code 0", "distortion", "hd3_dbc", (0,), None, False, "dBc", 1, "extracted core"),
+    ("HD3", "0.4 Vppd out, 2 MHz, code 42", "distortion", "hd3_dbc", (42,), None, False, "dBc", 1,
+     "extracted core"),
+    ("Input noise", "code 42, 1 MHz", "noise", "input_nv", None, None, False, "nV/rtHz", 1, "extracted core"),
+    ("Supply power", "", "power", "power_mw", None, None, False, "mW", 2, "extracted core"),
+    ("Saturation margin", "every judged device, codes 0, 21 and 42, -20 and +20 mV input offset", "levels",
+     "saturation_margin_v", LEVEL_CODES, OFFSETS, False, "V", 3, "extracted core"),
+    ("Miller outputs from the rails", "codes 0, 21 and 42, -20 and +20 mV input offset", "levels",
+     "miller_room_v", LEVEL_CODES, OFFSETS, False, "V", 3, "extracted core"),
+    ("Phase margin, V-I loop", "worst code", "vi_loop", "pm_deg", None, None, False, "deg", 1, "extracted core"),
+    ("Phase margin, CMFB loop", "", "cmfb_loop", "pm_deg", None, None, False, "deg", 1, "extracted core"),
+    ("Phase margin, Miller amplifier", "high and low gain", "miller_amp", "pm_deg", None, None, False, "deg", 1,
      "schematic"),
-    ("Phase margin, offset loop", "tracking, low gain, restore", "offset_loop", "pm_deg", None, False, "deg",
+    ("Phase margin, offset loop", "tracking, low gain, restore", "offset_loop", "pm_deg", None, None, False, "deg",
+     1, "extracted core"),
+    ("Bias start-up", "from a dead supply", "bias_startup", "settle_us", None, None, False, "us", 2,
      "extracted core"),
-    ("Bias start-up", "from a dead supply", "bias_startup", "settle_us", None, False, "us", "extracted core"),
-    ("Output offset after power-up", "codes 0 and 42", "power_up", "offset_mv", None, False, "mV",
+    ("Output offset after power-up", "codes 0 and 42", "power_up", "offset_mv", None, None, False, "mV", 2,
      "extracted core"),
-    ("Model high-pass corner error", "codes 0 and 42", "model", "hpf_error_pct", None, False, "%",
+    ("Output offset after power-up", "codes 0 and 42, 5 mismatch samples", "power_up", "offset_mv", None, None,
+     True, "mV", 2, "extracted core"),
+    ("Model high-pass corner error", "codes 0 and 42", "model", "hpf_error_pct", None, None, False, "%", 2,
      "model against extracted core"),
 ]
 
@@ -58,8 +85,8 @@ def figure(folder, name):
     return float(found[0])
 
 
-def values(spec, bench, name, code, samples):
-    """{corner: [values]} over the runs of a bench that match the code and the sample choice."""
+def values(spec, bench, name, codes, offsets, samples):
+    """{corner: [values]} over the runs of a bench at the codes and offsets and with the sample choice."""
     found = {}
     bench_folder = spec / bench
     if not bench_folder.is_dir():
@@ -68,8 +95,10 @@ def values(spec, bench, name, code, samples):
         match = FOLDER.match(folder.name)
         if not match or not folder.is_dir():
             continue
-        corner, run_code, sample = match.groups()
-        if code is not None and run_code != str(code):
+        corner, run_code, run_offset, sample = match.groups()
+        if (run_code is None) != (codes is None) or (codes is not None and int(run_code) not in codes):
+            continue
+        if (run_offset is None) != (offsets is None) or (offsets is not None and run_offset not in offsets):
             continue
         if bool(sample) != samples:
             continue
@@ -79,8 +108,8 @@ def values(spec, bench, name, code, samples):
     return found
 
 
-def number(value):
-    return "" if value is None else f"{value:.4g}"
+def number(value, decimals):
+    return "" if value is None else f"{value:.{decimals}f}"
 
 
 def table(spec, run):
@@ -88,8 +117,8 @@ def table(spec, run):
              ".. list-table::", "   :header-rows: 1", "   :widths: 26 28 9 9 9 9 20", "",
              "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - From"]
-    for parameter, conditions, bench, name, code, samples, unit, netlist in ROWS:
-        found = values(spec, bench, name, code, samples)
+    for parameter, conditions, bench, name, codes, offsets, samples, unit, decimals, netlist in ROWS:
+        found = values(spec, bench, name, codes, offsets, samples)
         every = [value for corner in found for value in found[corner]]
         typical = found.get("typical")
         typ = None if typical is None or len(typical) != 1 else typical[0]
@@ -97,8 +126,9 @@ def table(spec, run):
             conditions = f"{conditions}, at {', '.join(corner for corner in CORNERS if corner in found)}"
         elif set(found) != set(CORNERS):
             conditions = f"{conditions}, {', '.join(corner for corner in CORNERS if corner in found)} only".lstrip(", ")
-        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(min(every))}",
-                  f"     - {number(typ)}", f"     - {number(max(every))}", f"     - {unit}", f"     - {netlist}"]
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(min(every), decimals)}",
+                  f"     - {number(typ, decimals)}", f"     - {number(max(every), decimals)}", f"     - {unit}",
+                  f"     - {netlist}"]
     return "\n".join(lines) + "\n"
 
 

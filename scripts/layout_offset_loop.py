@@ -17,11 +17,19 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
 }
 LABEL = 25
 
 PORTS = ["vdd", "vss", "outp", "outn", "corep", "coren", "nbias", "pbias", "miller_low", "loop_bypass"]
 SUPPLIES = {"vdd", "vss"}
+
+# rail-to-rail control nets, kept in a band of their own between vss shields
+CONTROL = {"loop_bypass", "miller_low", "open", "high"}
+
+# the p half's nets and their n twins, besides ampp_* and sp*
+TWINS = {"xp": "xn", "yp": "yn", "invp": "invn", "fp": "fn", "outp": "outn", "corep": "coren",
+         "foldp": "foldn", "bypp": "bypn", "gainp": "gainn"}
 
 # drawing figures, um
 HALF_VIA = 0.095
@@ -35,6 +43,12 @@ CHANNEL_MIN = 3.0
 STRAP_PITCH = 0.8
 CAP_GAP = 2.0
 TAP_REACH = 30.0
+SIDE_GATE = 0.8
+WELL_ROOM = 2.5
+# room right of the level sinks, so that they mirror each other about the middle
+NMOS_ROOM = 7.8
+# room left of the Gm tail, which keeps the tail's spine at the right
+PMOS_ROOM = 4.06
 
 
 def grid(value):
@@ -44,6 +58,15 @@ def grid(value):
 
 def um(value):
     return f"{value:g}u"
+
+
+def twin(net):
+    """The n half's name for a net of the p half, None for any other net."""
+    if net.startswith("ampp_"):
+        return "ampn_" + net[5:]
+    if net[:2] == "sp" and net[2:].isdigit():
+        return "sn" + net[2:]
+    return TWINS.get(net)
 
 
 class Item:
@@ -96,7 +119,9 @@ class Drawer:
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
     # devices
-    def mos(self, kind, w, l, ng, d, g, s, well=None):
+    def mos(self, kind, w, l, ng, d, g, s, well=None, gate="top"):
+        """gate: "top" has the gate pin over the middle, going up; "left" or "right" puts it beside
+        the outer stripe, going down."""
         cell = self.pcell(kind, w=um(w), l=um(l), ng=ng)
         stripes = [box for box in self.shapes_of(cell, "Metal1") if box.height() > 0]
         stripes = sorted({(box.left, box.right, box.bottom, box.top) for box in stripes})
@@ -113,9 +138,16 @@ class Drawer:
         shapes.append(self.rect("GatPoly", poly_left, activ_top + 0.10, poly_right, activ_top + 0.50))
         for centre in centres:
             shapes.append(self.rect("Cont", centre - 0.08, bar - 0.08, centre + 0.08, bar + 0.08))
-        shapes.append(self.rect("Metal1", min(centres[0] - 0.13, middle - 0.21), bar - 0.11,
-                                max(centres[-1] + 0.13, middle + 0.21), bar + 0.11))
-        pins.append(Pin(g, middle, bar, "gate", True))
+        left, right = min(centres[0] - 0.13, middle - 0.21), max(centres[-1] + 0.13, middle + 0.21)
+        if gate == "top":
+            pins.append(Pin(g, middle, bar, "gate", True))
+        else:
+            # side gate, clear of the outer stripe's stub
+            outer = stripes[0][:2] if gate == "left" else stripes[-1][:2]
+            x = sum(outer) / 2 * 0.001 + (-SIDE_GATE if gate == "left" else SIDE_GATE)
+            left, right = min(left, x - 0.145), max(right, x + 0.145)
+            pins.append(Pin(g, x, bar, "side gate", False))
+        shapes.append(self.rect("Metal1", left, bar - 0.11, right, bar + 0.11))
 
         # source and drain stripes
         for index, (x0, x1, y0, _) in enumerate(stripes):
@@ -176,7 +208,7 @@ class Drawer:
                                 self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP)]
             elif pin.kind in ("gate", "head"):
                 item.shapes.append(self.rect("Metal2", x - 0.37, y - 0.1, x + 0.37, y + 0.1))
-            elif pin.kind == "side":
+            elif pin.kind in ("side", "side gate"):
                 item.shapes.append(self.rect("Metal2", x - 0.1, y - 0.6, x + 0.1, y + ENDCAP))
             else:
                 item.shapes.append(self.rect("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19))
@@ -228,7 +260,7 @@ def mos_units(drawer, kind, w, l, ng, units, d, g, s, well=None):
 
 
 def common_centroid(first, second):
-    """Two equal sets of units in the order ABBA ABBA ..., which puts their centroids within a fifth of a unit."""
+    """Two equal sets of units in the order ABBA ABBA ...; with an even count each, their centroids coincide."""
     first, second, order = list(first), list(second), []
     for index in range(len(first) + len(second)):
         order.append(first.pop(0) if index % 4 in (0, 3) else second.pop(0))
@@ -239,146 +271,185 @@ def build(drawer):
     rows = []
     vdd, vss = "vdd", "vss"
 
-    def row_of(name, parts, tap=None, tap_net=None, taps_every=TAP_REACH):
-        """parts: items or 'tap' markers. Taps go at both ends and wherever the reach would be exceeded."""
+    def row_of(name, parts, tap=None, tap_net=None, taps_every=TAP_REACH, lead=0.0):
+        """parts: items, 'tap' markers or numbers, which are extra room before the next item. Taps go
+        at both ends and wherever the reach would be exceeded. lead is extra room before the first item,
+        to move the row's centre."""
         row = Row(name)
-        height = max(part.box.height() * 0.001 for part in parts if part != "tap") - 1.2
-        run = 0.0
+        height = max(part.box.height() * 0.001 for part in parts if isinstance(part, Item)) - 1.2
+        run = room = 0.0
         if tap:
             row.add(drawer.tap(tap, tap_net, height))
         for part in parts:
-            if part == "tap" or (tap and run + part.width > taps_every):
+            if not isinstance(part, Item) and part != "tap":
+                room += part
+                continue
+            if part == "tap" or (tap and run + room + part.width > taps_every):
                 row.add(drawer.tap(tap, tap_net, height))
                 run = 0.0
                 if part == "tap":
                     continue
-            row.add(part)
-            run += part.width + DEVICE_GAP
+            row.add(part, DEVICE_GAP + room)
+            run += part.width + DEVICE_GAP + room
+            room = 0.0
         if tap:
             row.add(drawer.tap(tap, tap_net, height))
+        first, gap = row.items[0]
+        row.items[0] = (first, gap + lead)
         rows.append(row)
         return row
 
+    def tapped(units, every):
+        """A tap marker after every few units."""
+        parts = []
+        for index, unit in enumerate(units):
+            if index and index % every == 0:
+                parts.append("tap")
+            parts.append(unit)
+        return parts
+
     # return sinks, common centroid with dummies
-    retp = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldp", "nlow", vss)
-    retn = mos_units(drawer, "nmos", 277.2, 2, 21, 7, "foldn", "nlow", vss)
-    pattern = common_centroid(retp, retn)
-    dummy = [drawer.mos("nmos", 13.2, 2, 1, vss, vss, vss) for _ in range(2)]
-    sinks = [dummy[0], *pattern[:4], "tap", *pattern[4:7], "tap", *pattern[7:10], "tap", *pattern[10:], dummy[1]]
+    retp = mos_units(drawer, "nmos", 422.4, 2, 32, 8, "foldp", "nlow", vss)
+    retn = mos_units(drawer, "nmos", 422.4, 2, 32, 8, "foldn", "nlow", vss)
+    sinks = [drawer.mos("nmos", 13.2, 2, 1, vss, vss, vss), *tapped(common_centroid(retp, retn), 2),
+             drawer.mos("nmos", 13.2, 2, 1, vss, vss, vss)]
     row_of("return sinks", sinks, "ptap1", vss, taps_every=1e9)
 
-    # NMOS bias, switches and Miller second stages
+    # NMOS bias, gain switch and Miller second stages, the n half mirroring the p half
+    def nmos_half(amp, side):
+        return [
+            drawer.mos("nmos", 2, 2, 1, f"{amp}_plow", "nbias", vss),
+            drawer.mos("nmos", 28.8, 1, 4, "y" + side, f"{amp}_first", vss),
+            drawer.mos("nmos", 20, 1, 2, f"core{side}", "cgate", f"fold{side}"),
+        ]
+
     nmos_parts = [
-        drawer.mos("nmos", 20, 1, 2, "corep", "cgate", "foldp"),
-        drawer.mos("nmos", 20, 1, 2, "coren", "cgate", "foldn"),
+        *nmos_half("ampp", "p"),
+        drawer.mos("nmos", 4, 2, 1, "plow", "nbias", vss),
+        drawer.mos("nmos", 13.2, 2, 1, "nlow", "nlow", vss),
+        drawer.mos("nmos", 3, 1, 1, "cgate", "cgate", "foldref"),
         drawer.mos("nmos", 20, 4, 2, "invp", "lift", vss),
         drawer.mos("nmos", 40, 4, 4, "lift", "lift", vss),
         drawer.mos("nmos", 20, 4, 2, "invn", "lift", vss),
-        drawer.mos("nmos", 40, 0.13, 8, "gainp", "high", "gainn"),
-        drawer.mos("nmos", 2, 0.13, 1, "outp", "loop_bypass", "bypp"),
-        drawer.mos("nmos", 2, 0.13, 1, "outn", "loop_bypass", "bypn"),
-        drawer.mos("nmos", 0.5, 0.13, 1, "high", "miller_low", vss),
-        drawer.mos("nmos", 4, 2, 1, "plow", "nbias", vss),
-        drawer.mos("nmos", 13.2, 2, 1, "nlow", "nlow", vss),
-        drawer.mos("nmos", 2, 1, 1, "cgate", "cgate", "foldref"),
+        NMOS_ROOM,
+        *reversed(nmos_half("ampn", "n")),
     ]
-    for amp in ("ampp", "ampn"):
-        nmos_parts += [
-            drawer.mos("nmos", 24, 6, 2, f"{amp}_mirror", f"{amp}_mirror", vss),
-            drawer.mos("nmos", 24, 6, 2, f"{amp}_first", f"{amp}_mirror", vss),
-            drawer.mos("nmos", 18, 1, 2, "yp" if amp == "ampp" else "yn", f"{amp}_first", vss),
-            drawer.mos("nmos", 2, 2, 1, f"{amp}_plow", "nbias", vss),
-        ]
     row_of("nmos", nmos_parts, "ptap1", vss)
 
-    # PMOS on vdd, and the Gm pair in its own well on the tail
-    pmos_parts = [
-        drawer.mos("pmos", 200, 1, 20, "tail", "plow", vdd, vdd),
-        drawer.mos("pmos", 20, 1, 2, "plow", "plow", vdd, vdd),
-        drawer.mos("pmos", 4, 2, 1, "nlow", "pbias", vdd, vdd),
-        drawer.mos("pmos", 9, 1, 1, "cgate", "plow", vdd, vdd),
-        drawer.mos("pmos", 1, 0.13, 1, "high", "miller_low", vdd, vdd),
-    ]
+    # Miller mirror loads, two units each in ABBA order
+    loads = []
     for amp in ("ampp", "ampn"):
-        out = "yp" if amp == "ampp" else "yn"
-        pmos_parts += [
-            drawer.mos("pmos", 80, 1, 8, f"{amp}_tail", f"{amp}_plow", vdd, vdd),
-            drawer.mos("pmos", 100, 1, 10, out, f"{amp}_plow", vdd, vdd),
+        diode = mos_units(drawer, "nmos", 96, 6, 8, 2, f"{amp}_mirror", f"{amp}_mirror", vss)
+        first = mos_units(drawer, "nmos", 96, 6, 8, 2, f"{amp}_first", f"{amp}_mirror", vss)
+        loads += common_centroid(diode, first)
+    row_of("mirror loads", tapped(loads, 1), "ptap1", vss, taps_every=1e9)
+
+    # PMOS on vdd: Miller tails and sources at the ends, the Gm tail in the middle
+    def pmos_half(amp, side):
+        return [
+            drawer.mos("pmos", 160, 1, 16, "y" + side, f"{amp}_plow", vdd, vdd),
+            drawer.mos("pmos", 160, 1, 16, f"{amp}_tail", f"{amp}_plow", vdd, vdd),
             drawer.mos("pmos", 10, 1, 1, f"{amp}_plow", f"{amp}_plow", vdd, vdd),
         ]
-    pmos = row_of("pmos", pmos_parts, "ntap1", vdd)
-    gmp = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldp", "xp", "tail", "tail")
-    gmn = mos_units(drawer, "pmos", 250, 0.5, 10, 5, "foldn", "xn", "tail", "tail")
-    gm = [drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail"), *common_centroid(gmp, gmn),
-          drawer.mos("pmos", 25, 0.5, 1, "tail", "tail", "tail", "tail")]
-    pmos.add(drawer.tap("ntap1", "tail", 25), WELL_GAP)
-    for part in gm:
-        pmos.add(part)
-    pmos.add(drawer.tap("ntap1", "tail", 25))
 
-    # Miller input pairs, each in its own well on its tail
-    pairs = Row("input pairs")
-    for number, (amp, inp, inn) in enumerate((("ampp", "xp", "invp"), ("ampn", "xn", "invn"))):
+    pmos_parts = [
+        *pmos_half("ampp", "p"),
+        drawer.mos("pmos", 4, 2, 1, "nlow", "pbias", vdd, vdd),
+        PMOS_ROOM,
+        *mos_units(drawer, "pmos", 450, 1, 45, 3, "tail", "plow", vdd, vdd),
+        drawer.mos("pmos", 20, 1, 2, "plow", "plow", vdd, vdd),
+        drawer.mos("pmos", 9, 1, 1, "cgate", "plow", vdd, vdd),
+        *reversed(pmos_half("ampn", "n")),
+    ]
+    row_of("pmos", pmos_parts, "ntap1", vdd)
+
+    # Gm pair in its own well on the tail
+    gmp = mos_units(drawer, "pmos", 560, 0.5, 20, 10, "foldp", "xp", "tail", "tail")
+    gmn = mos_units(drawer, "pmos", 560, 0.5, 20, 10, "foldn", "xn", "tail", "tail")
+    gm = [drawer.mos("pmos", 28, 0.5, 1, "tail", "tail", "tail", "tail"), *tapped(common_centroid(gmp, gmn), 10),
+          drawer.mos("pmos", 28, 0.5, 1, "tail", "tail", "tail", "tail")]
+    row_of("gm pair", gm, "ntap1", "tail", taps_every=1e9)
+
+    # Miller input pairs, a row each, in a well on their own tail
+    for amp, inp, inn in (("ampp", "xp", "invp"), ("ampn", "xn", "invn")):
         tail = f"{amp}_tail"
-        first = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_first", inp, tail, tail)
-        second = mos_units(drawer, "pmos", 200, 1, 20, 5, f"{amp}_mirror", inn, tail, tail)
-        units = common_centroid(first, second)
-        parts = [drawer.tap("ntap1", tail, 10), drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail), *units[:5],
-                 drawer.tap("ntap1", tail, 10), *units[5:], drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail),
-                 drawer.tap("ntap1", tail, 10)]
-        for index, part in enumerate(parts):
-            pairs.add(part, WELL_GAP if number and index == 0 else DEVICE_GAP)
-    rows.append(pairs)
+        first = mos_units(drawer, "pmos", 400, 1, 40, 10, f"{amp}_first", inp, tail, tail)
+        second = mos_units(drawer, "pmos", 400, 1, 40, 10, f"{amp}_mirror", inn, tail, tail)
+        parts = [drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail), *tapped(common_centroid(first, second), 4),
+                 drawer.mos("pmos", 10, 1, 1, tail, tail, tail, tail)]
+        row_of(f"{amp} input pair", parts, "ntap1", tail, taps_every=1e9)
 
     # resistor strings, interleaved with end dummies
-    resistors = Row("resistors")
-    sense = []
-    for k in range(1, 9):
-        for side in "pn":
-            below = f"out{side}" if k == 1 else f"s{side}{k - 1}"
-            above = f"x{side}" if k == 8 else f"s{side}{k}"
-            if k % 2 == 0:
-                below, above = above, below
-            sense.append(drawer.resistor("rhigh", 1, 84.3, below, above))
-    low = []
-    for k in range(1, 9):
-        below = "gainp" if k == 1 else f"lw{k - 1}"
-        above = "gainn" if k == 8 else f"lw{k}"
+    def dummies(kind, length, group):
+        return [drawer.resistor(kind, 1, length, vss, vss), *group, drawer.resistor(kind, 1, length, vss, vss)]
+
+    def segment(k, count, first, last, inner):
+        """Ends of segment k of a string; every other one turned, so that neighbours meet at one end."""
+        below = first if k == 1 else f"{inner}{k - 1}"
+        above = last if k == count else f"{inner}{k}"
         if k % 2 == 0:
             below, above = above, below
-        low.append(drawer.resistor("rhigh", 1, 84.3, below, above))
-    feedback = [drawer.resistor("rppd", 1, 96, "yp", "fp"), drawer.resistor("rppd", 1, 96, "yn", "fn"),
-                drawer.resistor("rppd", 1, 96, "invp", "fp"), drawer.resistor("rppd", 1, 96, "invn", "fn")]
-    groups = [sense, low, feedback]
-    kinds = ["rhigh", "rhigh", "rppd"]
-    lengths = [84.3, 84.3, 96]
-    for group, kind, length in zip(groups, kinds, lengths):
-        resistors.add(drawer.resistor(kind, 1, length, vss, vss))
-        for part in group:
-            resistors.add(part)
-        resistors.add(drawer.resistor(kind, 1, length, vss, vss))
-    for part in [
-        drawer.resistor("rppd", 1, 60, vss, "foldref"),
-        drawer.resistor("rhigh", 1, 10.2, "bypp", "xp"),
-        drawer.resistor("rhigh", 1, 10.2, "bypn", "xn"),
-        drawer.resistor("rppd", 2, 3.6, "invp", "gainp"),
-        drawer.resistor("rppd", 2, 3.6, "invn", "gainn"),
-        drawer.resistor("rppd", 1, 11, "ampp_first", "ampp_zero"),
-        drawer.resistor("rppd", 1, 11, "ampn_first", "ampn_zero"),
-    ]:
-        resistors.add(part)
+        return below, above
 
-    rows.append(resistors)
+    # sense strings, the n string mirrored, so that outp is at the left end and outn at the right
+    sense = []
+    for index in range(16):
+        sense.append(drawer.resistor("rhigh", 1, 101, *segment(index + 1, 16, "outp", "xp", "sp")))
+        sense.append(drawer.resistor("rhigh", 1, 101, *segment(16 - index, 16, "outn", "xn", "sn")))
+    low = [drawer.resistor("rhigh", 1, 84.3, *segment(k, 8, "gainp", "gainn", "lw")) for k in range(1, 9)]
+    feedback = [drawer.resistor("rppd", 1, 96, "yp", "fp"), drawer.resistor("rppd", 1, 96, "invn", "fn"),
+                drawer.resistor("rppd", 1, 96, "invp", "fp"), drawer.resistor("rppd", 1, 96, "yn", "fn")]
+
+    # bypass switches beside the strings' output ends, which keeps outp and outn short;
+    # the n switch drawn with its source on the left, to mirror the p one
+    bypass = [drawer.mos("nmos", 4, 0.13, 1, "outp", "loop_bypass", "bypp", gate="left"),
+              drawer.mos("nmos", 4, 0.13, 1, "bypn", "loop_bypass", "outn", gate="right")]
+    tap_height = bypass[0].box.height() * 0.001 - 1.2
+
+    # both inverters and the gain switch beside the low string, their gates down to the control band
+    control = [
+        WELL_ROOM,
+        drawer.tap("ntap1", vdd, tap_height),
+        drawer.mos("pmos", 1, 0.13, 1, "high", "miller_low", vdd, vdd, gate="left"),
+        drawer.mos("pmos", 1, 0.13, 1, "open", "loop_bypass", vdd, vdd, gate="left"),
+        WELL_ROOM,
+        drawer.tap("ptap1", vss, tap_height),
+        drawer.mos("nmos", 0.5, 0.13, 1, "high", "miller_low", vss, gate="left"),
+        drawer.mos("nmos", 0.5, 0.13, 1, "open", "loop_bypass", vss, gate="left"),
+        drawer.mos("nmos", 40, 0.13, 8, "gainp", "high", "gainn", gate="left"),
+    ]
+
+    # the feedback group in the middle of the sense strings, the low string at the right end
+    middle = [
+        drawer.resistor("rppd", 1, 11, "ampp_first", "ampp_zero"),
+        drawer.resistor("rppd", 2, 4.8, "invp", "gainp"),
+        drawer.tap("ptap1", vss, tap_height),
+        drawer.resistor("rhigh", 1, 6.5, "bypp", "xp"),
+        drawer.mos("nmos", 2, 0.13, 1, "bypp", "open", "bypp", gate="left"),
+        bypass[0],
+        *dummies("rhigh", 101, sense[:16]),
+        *dummies("rppd", 96, feedback),
+        *dummies("rhigh", 101, sense[16:]),
+        bypass[1],
+        drawer.mos("nmos", 2, 0.13, 1, "bypn", "open", "bypn", gate="right"),
+        drawer.resistor("rhigh", 1, 6.5, "bypn", "xn"),
+        drawer.tap("ptap1", vss, tap_height),
+        drawer.resistor("rppd", 2, 4.8, "invn", "gainn"),
+        drawer.resistor("rppd", 1, 11, "ampn_first", "ampn_zero"),
+    ]
+    end = [*dummies("rhigh", 84.3, low), drawer.resistor("rppd", 1, 74, vss, "foldref")]
+    # room at the left as wide as the end, so that the middle part is centred
+    end = control + end
+    lead = sum(part.width + DEVICE_GAP if isinstance(part, Item) else part for part in end)
+    row_of("resistors", middle + end, lead=lead)
 
     # level shift reference, lying down
-    lift = Row("lift")
-    lift.add(drawer.resistor("rppd", 0.5, 151, "lift", vdd, turned=True))
-    rows.append(lift)
+    row_of("lift", [drawer.resistor("rppd", 0.5, 151, "lift", vdd, turned=True)])
 
     # capacitors over the rows, each pair mirrored about the middle
     capacitors = []
     for group in (
-        [(25.8, "xp", vss), (44.7, "yp", "invp"), (44.7, "yn", "invn"), (25.8, "xn", vss)],
+        [(51.6, "xp", vss), (44.7, "yp", "invp"), (44.7, "yn", "invn"), (51.6, "xn", vss)],
         [(57.7, "xp", "yn"), (57.7, "xn", "yp")],
         [(60, "ampp_zero", "yp"), (60, "ampn_zero", "yn")],
     ):
@@ -387,7 +458,7 @@ def build(drawer):
 
 
 def route(drawer, rows, capacitors):
-    """Rows stacked with channels between them: Metal3 stubs, Metal2 tracks, Metal3 spines at the right."""
+    """Rows stacked with channels between them: Metal3 stubs, Metal2 tracks, Metal3 spines at both edges."""
     width = max(row.width for row in rows)
 
     # x placement, each row centred
@@ -398,22 +469,6 @@ def route(drawer, rows, capacitors):
             item.x = x
             x += item.width
 
-    # which channel half each net reaches; a net in more than one needs a spine
-    halves = {}
-    for index, row in enumerate(rows):
-        for item, _ in row.items:
-            for pin in item.pins:
-                key = (index + 1, "low") if pin.up else (index, "high")
-                halves.setdefault(pin.net, set()).add(key)
-    strapped = {pin.net for group in capacitors for item in group for pin in item.pins}
-    spined = sorted((net for net, seen in halves.items() if len(seen) > 1 or net in strapped),
-                    key=lambda net: (net not in SUPPLIES, net not in PORTS, net))
-    spine_x, x = {}, width + 1.5
-    for net in spined:
-        size = 1.0 if net in SUPPLIES else 0.3
-        spine_x[net] = (x + size / 2, size)
-        x += size + 0.4
-
     # pins' x from the row placement, before y is known
     def pins_of(row):
         for item, _ in row.items:
@@ -421,47 +476,117 @@ def route(drawer, rows, capacitors):
             for pin in item.pins:
                 yield pin, pin.x + offset, item
 
-    # track assignment per channel half, left edge first
+    # channel and half of a row's pin; control nets take the band between the halves
+    def half_of(index, pin):
+        channel = index + 1 if pin.up else index
+        if pin.net in CONTROL:
+            return channel, "control"
+        return channel, "low" if pin.up else "high"
+
+    # which channel half each net reaches; a net in more than one needs a spine
+    halves, xs = {}, {}
+    for index, row in enumerate(rows):
+        for pin, x, _ in pins_of(row):
+            halves.setdefault(pin.net, set()).add(half_of(index, pin))
+            xs.setdefault(pin.net, []).append(x)
+
+    # a control port gets a spine all the same, for its Metal3 pin
+    strapped = {pin.net for group in capacitors for item in group for pin in item.pins}
+    spined = [net for net, seen in halves.items()
+              if len(seen) > 1 or net in strapped or (net in CONTROL and net in PORTS)]
+
+    # The p half's spines stand at the left edge and their n twins in the same order at the right.
+    # A shared net goes to the side of its pins' mean, the supplies to the right.
+    # Of the twins, the gain nets stand outermost, next to the shared spines, where coupling matters least.
+    def order(net):
+        return net not in SUPPLIES, net not in PORTS, net.startswith("gain"), net
+
+    twins = {twin(net) for net in spined} - {None}
+    shared = [net for net in spined if not twin(net) and net not in twins]
+    leftish = {net for net in shared if net not in SUPPLIES and sum(xs[net]) / len(xs[net]) < width / 2}
+    left = sorted((net for net in spined if twin(net)), key=lambda net: order(twin(net))) + sorted(leftish, key=order)
+    right = sorted(twins, key=order) + sorted(set(shared) - leftish, key=order)
+    spine_x = {}
+    for nets, x, step in ((left, -1.5, -1), (right, width + 1.5, 1)):
+        for net in nets:
+            size = 1.0 if net in SUPPLIES else 0.3
+            spine_x[net] = (x + step * size / 2, size)
+            x += step * (size + 0.4)
+
+    # track assignment per channel half, left edge first. Twins lie in mirrored lanes: the p nets'
+    # lanes, then lanes that hold both halves, then the n nets' lanes in reverse, so that each net's
+    # neighbours are its twin's, mirrored.
     def tracks(pins):
         spans = {}
         for pin, x, _ in pins:
             low, high = spans.get(pin.net, (x, x))
             spans[pin.net] = (min(low, x), max(high, x))
-        placed = []
-        for net, (low, high) in sorted(spans.items(), key=lambda entry: entry[1][0]):
-            if net in spine_x:
-                high = spine_x[net][0]
-            size = 0.6 if net in SUPPLIES else 0.2
-            low, high = low - ENDCAP, high + ENDCAP
-            if high - low < 1.0:
-                high = low + 1.0
-            for lane in placed:
-                if all(low > other_high + TRACK_GAP or high < other_low - TRACK_GAP
-                       for other_low, other_high, _ in lane["spans"]):
-                    if size <= lane["size"]:
+        order = sorted(spans, key=lambda net: spans[net][0])
+
+        def pack(nets, placed=None):
+            placed = [] if placed is None else placed
+            for net in nets:
+                low, high = spans[net]
+                if net in spine_x:
+                    low, high = min(low, spine_x[net][0]), max(high, spine_x[net][0])
+                size = 0.6 if net in SUPPLIES else 0.2
+                low, high = low - ENDCAP, high + ENDCAP
+                if high - low < 1.0:
+                    high = low + 1.0
+                for lane in placed:
+                    if size <= lane["size"] and all(low > other_high + TRACK_GAP or high < other_low - TRACK_GAP
+                                                    for other_low, other_high, _ in lane["spans"]):
                         lane["spans"].append((low, high, net))
                         break
-            else:
-                placed.append({"size": size, "spans": [(low, high, net)]})
-        return placed
+                else:
+                    placed.append({"size": size, "spans": [(low, high, net)]})
+            return placed
+
+        firsts = [net for net in order if twin(net) in spans]
+        seconds = {twin(net) for net in firsts}
+        others = pack([net for net in order if net not in seconds and net not in firsts])
+        mirrored, own, shared = [], [], []
+        for lane in pack(firsts):
+            # twins that fit share their partner's lane, the rest take the mirrored one
+            rest = [net for net in [twin(net) for _, _, net in lane["spans"]] if len(pack([net], [lane])) > 1]
+            (own if rest else shared).append(lane)
+            mirrored += pack(rest)
+        return others + own + shared + mirrored[::-1]
+
+    def wells(row):
+        return {item.well for item, _ in row.items} - {None}
+
+    def signal(pins):
+        return [p for p in pins if p[0].net not in CONTROL]
 
     y = 0.0
-    channel_tracks = {}
+    channel_tracks, track_boxes = {}, {}
     bases = []
     for index in range(len(rows) + 1):
         below = [p for p in pins_of(rows[index - 1]) if p[0].up] if index > 0 else []
         above = [p for p in pins_of(rows[index]) if not p[0].up] if index < len(rows) else []
         start = y
         y += ROW_CLEARANCE
-        for half, pins in (("low", below), ("high", above)):
-            for lane in tracks(pins):
+        control = tracks([p for p in below + above if p[0].net in CONTROL])
+        if control:
+            # vss shields on both sides of the band, out to the vss spine
+            low = min(span[0] for lane in control for span in lane["spans"])
+            shield = (low, spine_x["vss"][0] + ENDCAP)
+            control = [{"size": 0.2, "spans": [(*shield, "vss")], "half": "shield below"}, *control,
+                       {"size": 0.2, "spans": [(*shield, "vss")], "half": "shield above"}]
+        for half, lanes in (("low", tracks(signal(below))), ("control", control), ("high", tracks(signal(above)))):
+            for lane in lanes:
                 centre = y + lane["size"] / 2
                 for low, high, net in lane["spans"]:
-                    channel_tracks[(index, half, net)] = centre
-                    drawer.box("Metal2", low, centre - lane["size"] / 2, high, centre + lane["size"] / 2)
+                    box = (low, centre - lane["size"] / 2, high, centre + lane["size"] / 2)
+                    channel_tracks[(index, lane.get("half", half), net)] = centre
+                    track_boxes.setdefault(net, box)
+                    drawer.box("Metal2", *box)
                 y += lane["size"] + TRACK_GAP
         y += ROW_CLEARANCE
         y = max(y, start + CHANNEL_MIN)
+        if 0 < index < len(rows) and wells(rows[index - 1]) and wells(rows[index]):
+            y = max(y, start + 2 * WELL_MARGIN + WELL_GAP)
         if index < len(rows):
             bases.append(y)
             y += rows[index].height
@@ -471,7 +596,7 @@ def route(drawer, rows, capacitors):
         for item, _ in row.items:
             drawer.place(item, item.x, bases[index])
             for pin in item.pins:
-                track = channel_tracks[(index + 1, "low", pin.net) if pin.up else (index, "high", pin.net)]
+                track = channel_tracks[(*half_of(index, pin), pin.net)]
                 drawer.box("Metal3", pin.x - 0.1, min(pin.y, track) - ENDCAP, pin.x + 0.1, max(pin.y, track) + ENDCAP)
                 drawer.box("Via2", pin.x - HALF_VIA, track - HALF_VIA, pin.x + HALF_VIA, track + HALF_VIA)
 
@@ -502,30 +627,29 @@ def route(drawer, rows, capacitors):
             x += item.width + CAP_GAP
             for pin in item.pins:
                 centre, _ = spine_x[pin.net]
-                drawer.box("Metal4", pin.x - 0.25, pin.y - 0.2, centre + 0.2, pin.y + 0.2)
+                step = 1 if centre > pin.x else -1
+                drawer.box("Metal4", pin.x - step * 0.25, pin.y - 0.2, centre + step * 0.2, pin.y + 0.2)
                 drawer.box("Via3", centre - HALF_VIA, pin.y - HALF_VIA, centre + HALF_VIA, pin.y + HALF_VIA)
                 straps.append((pin.net, pin.y))
         y += height + CAP_GAP
 
-    # spines and their vias
+    # spines and their vias; a port's spine is its pin
     for net, (centre, size) in spine_x.items():
         tracks_of = [track for (channel, half, name), track in channel_tracks.items() if name == net]
         ys = tracks_of + [strap for name, strap in straps if name == net]
-        drawer.box("Metal3", centre - size / 2, min(ys) - ENDCAP - 0.2, centre + size / 2, max(ys) + ENDCAP + 0.2)
+        spine = (centre - size / 2, min(ys) - ENDCAP - 0.2, centre + size / 2, max(ys) + ENDCAP + 0.2)
+        drawer.box("Metal3", *spine)
         for track in tracks_of:
             drawer.box("Via2", centre - HALF_VIA, track - HALF_VIA, centre + HALF_VIA, track + HALF_VIA)
+        if net in PORTS:
+            drawer.box("Metal3.pin", *spine)
+            drawer.label("Metal3", net, centre, (spine[1] + spine[3]) / 2)
 
-    # port labels on the top cell's metal
-    for net in PORTS:
-        if net in spine_x:
-            centre, _ = spine_x[net]
-            ys = [track for (channel, half, name), track in channel_tracks.items() if name == net]
-            ys += [strap for name, strap in straps if name == net]
-            drawer.label("Metal3", net, centre, (min(ys) + max(ys)) / 2)
-        else:
-            (channel, half, _), track = next(entry for entry in channel_tracks.items() if entry[0][2] == net)
-            pin = next(pin for row in rows for item, _ in row.items for pin in item.pins if pin.net == net)
-            drawer.label("Metal2", net, pin.x, track)
+    # a port with no spine has its pin on its first track
+    for net in set(PORTS) - spine_x.keys():
+        low, bottom, high, top = track_boxes[net]
+        drawer.box("Metal2.pin", low, bottom, high, top)
+        drawer.label("Metal2", net, (low + high) / 2, (bottom + top) / 2)
 
 
 def main():
@@ -535,6 +659,9 @@ def main():
     drawer = Drawer()
     rows, capacitors = build(drawer)
     route(drawer, rows, capacitors)
+    # origin at the lower left corner
+    box = drawer.top.bbox()
+    drawer.top.transform(db.Trans(-box.left, -box.bottom))
     pathlib.Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     drawer.layout.write(args.output)
     box = drawer.top.dbbox()

@@ -24,6 +24,10 @@ CODES = 43
 SIZE = (8, 5)
 DPI = 100
 CORNER_COLOURS = {"typical": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
+CORNER_STYLES = {"typical": "-", "slow_cold": "--", "fast_hot": ":"}
+CODE_COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown")
+# switch gates of the offset loops, as the settling bench writes them into up_control.dat
+CONTROL_LINES = ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # ngspice's print writes a page header of these lines above the table
@@ -126,9 +130,80 @@ def step_parameters(path):
     return int(first), int(second), step, offset
 
 
+def supply(folder):
+    """The supply in V of one run folder, from the vdd parameter of its header.spice."""
+    path = pathlib.Path(folder) / "header.spice"
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$", text_of(path))
+    if len(found) != 1:
+        raise DataError(f"{path}: holds {len(found)} vdd parameters instead of one")
+    try:
+        vdd = spice_number(found[0])
+    except DataError as problem:
+        raise DataError(f"{path}: {problem}") from None
+    if not vdd > 0:
+        raise DataError(f"{path}: vdd is {vdd:g} V")
+    return vdd
+
+
+def control_lines(path, time, vdd):
+    """The four loop lines in V of one step's control file, which must share the output's time scale
+    and sit at a logic level except next to a crossing of vdd/2."""
+    text_of(path)
+    try:
+        scale, values = wrdata.read(path)
+    except ValueError as problem:
+        raise DataError(str(problem)) from None
+    if values.shape[1] != len(CONTROL_LINES):
+        raise DataError(f"{path}: holds {values.shape[1]} vectors instead of the loop lines {', '.join(CONTROL_LINES)}")
+    if len(scale) != len(time) or np.any(np.abs(scale - time) > 1e-12):
+        raise DataError(f"{path}: runs from {scale[0]:g} to {scale[-1]:g} s in {len(scale)} points, "
+                        f"the output from {time[0]:g} to {time[-1]:g} s in {len(time)} points")
+    lines = {}
+    for name, line in zip(CONTROL_LINES, values.T):
+        if line.min() < -0.1 * vdd or line.max() > 1.1 * vdd:
+            raise DataError(f"{path}: {name} spans {line.min():.3f} to {line.max():.3f} V, "
+                            f"beyond the rails of {vdd:g} V")
+        high = line > vdd / 2
+        crossings = np.flatnonzero(high[1:] != high[:-1])
+        between = np.abs(line - vdd / 2) < 0.3 * vdd
+        between[crossings] = between[crossings + 1] = False
+        if np.any(between):
+            index = np.flatnonzero(between)[0]
+            raise DataError(f"{path}: {name} is at {line[index]:.3f} V at {scale[index]:g} s, between the logic levels")
+        lines[name] = line
+    return lines
+
+
+def switch_moments(time, line, vdd):
+    """Each crossing of vdd/2 by one line: its time, interpolated, and whether the line rises."""
+    high = line > vdd / 2
+    moments = []
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        fraction = (vdd / 2 - line[index]) / (line[index + 1] - line[index])
+        moments.append((time[index] + fraction * (time[index + 1] - time[index]), bool(high[index + 1])))
+    return moments
+
+
+def high_spans(moments, high, start, stop):
+    """The spans from start to stop in which a line is high, from its level at start and its moments."""
+    spans, rise = [], start if high else None
+    for moment, rises in moments:
+        if rises:
+            rise = moment
+        else:
+            spans.append((rise, moment))
+            rise = None
+    if rise is not None:
+        spans.append((rise, stop))
+    return spans
+
+
 def settling_run(folder):
-    """Both steps of one settling run: codes, step time, output trace and figures from command.log."""
+    """Both steps of one settling run: codes, step time, output trace, loop lines and figures from command.log."""
     folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise DataError(f"{folder} is missing")
+    vdd = supply(folder)
     steps = {}
     for name in ("up", "down"):
         first, second, start, offset = step_parameters(folder / f"{name}.sp")
@@ -136,7 +211,12 @@ def settling_run(folder):
         time, output = single_vector(path, "the output alone")
         if not time[0] < start < time[-1]:
             raise DataError(f"{path}: runs from {time[0]:g} to {time[-1]:g} s and misses the step at {start:g} s")
-        steps[name] = dict(first=first, second=second, start=start, offset=offset, time=time, output=output)
+        lines = control_lines(folder / f"{name}_control.dat", time, vdd)
+        moments = {line: switch_moments(time, values, vdd) for line, values in lines.items()}
+        spans = {line: high_spans(moments[line], values[0] > vdd / 2, time[0], time[-1])
+                 for line, values in lines.items()}
+        steps[name] = dict(first=first, second=second, start=start, offset=offset, time=time, output=output,
+                           vdd=vdd, lines=lines, moments=moments, spans=spans)
 
     up, down = steps["up"], steps["down"]
     if (up["first"], up["second"], up["offset"]) != (down["second"], down["first"], down["offset"]):
@@ -253,21 +333,35 @@ def plot_gain(args):
           f"to {errors.max():+.3f} dB (code {errors.argmax()} to {errors.argmax() + 1})")
 
 
+def folder_names(folders):
+    """Run folders as PARENT/{A,B} where they share a parent."""
+    folders = [relative(folder) for folder in folders]
+    parents = {folder.parent for folder in folders}
+    if len(folders) > 1 and len(parents) == 1:
+        return f"{parents.pop()}/{{{','.join(folder.name for folder in folders)}}}"
+    return ", ".join(str(folder) for folder in folders)
+
+
 def plot_response(args):
     parent = pathlib.Path(args.runs)
-    folders = point_folders(parent, args.corner, ["code"])
-    runs = [pick(folders, (code,), parent, f"code {code} at {args.corner}") for code in args.codes]
-    view = offset_loop_view(runs)
+    runs = {}
+    for corner in args.corners:
+        folders = point_folders(parent, corner, ["code"])
+        for code in args.codes:
+            runs[code, corner] = pick(folders, (code,), parent, f"code {code} at {corner}")
+    view = offset_loop_view(runs.values())
+    corners = ", ".join(args.corners)
 
     figure, axes = new_figure()
-    print(f"{relative(args.output)}: channel_ac bench, {view}, {args.corner}, {relative(parent)}")
-    for code, folder in zip(args.codes, runs):
+    print(f"{relative(args.output)}: channel_ac bench, {view}, {corners}, {relative(parent)}")
+    for (code, corner), folder in sorted(runs.items(), key=lambda item: args.codes.index(item[0][0])):
         frequency, gain = response_table(folder / "channel_ac.dat")
         figures = printed(folder / "run.log", ["passband_db", "hpf_khz", "bw_mhz"])
-        label = (f"code {code}: {figures['passband_db']:.1f} dB, "
+        label = (f"code {code}, {corner}: {figures['passband_db']:.1f} dB, "
                  f"{figures['hpf_khz']:.2f} kHz to {figures['bw_mhz']:.1f} MHz")
-        axes.semilogx(frequency, gain, label=label)
-        print(f"  code {code}: passband {figures['passband_db']:.2f} dB at 1 MHz, "
+        colour = CODE_COLOURS[args.codes.index(code) % len(CODE_COLOURS)]
+        axes.semilogx(frequency, gain, CORNER_STYLES.get(corner, "-."), color=colour, label=label)
+        print(f"  code {code}, {corner}: passband {figures['passband_db']:.2f} dB at 1 MHz, "
               f"-3 dB from {figures['hpf_khz']:.2f} kHz to {figures['bw_mhz']:.1f} MHz")
 
     axes.set_xlim(100, 1e9)
@@ -275,70 +369,124 @@ def plot_response(args):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.grid(which="both", alpha=0.3)
-    axes.legend(title="code: passband, -3 dB band", loc="lower center", fontsize=8, title_fontsize=8)
-    axes.set_title(f"Channel response\n{view}, {args.corner}")
-    save(figure, args.output, f"channel_ac bench, {args.corner}, run folders {relative(parent)}/{args.corner}_code_*")
+    axes.legend(title="code, corner: passband, -3 dB band", loc="lower center", fontsize=7, title_fontsize=7)
+    axes.set_title(f"Channel response\n{view}, {corners}")
+    pattern = args.corners[0] if len(args.corners) == 1 else f"{{{','.join(args.corners)}}}"
+    save(figure, args.output, f"channel_ac bench, run folders {relative(parent)}/{pattern}_code_*")
+
+
+def same_steps(runs):
+    """Fails unless every corner's run steps between the same codes at the same input offset."""
+    (reference, steps), *others = runs.items()
+    for folder, other in others:
+        for name, step in other.items():
+            if any(step[key] != steps[name][key] for key in ("first", "second", "offset")):
+                raise DataError(f"{folder}: the {name} step is not that of {reference}")
 
 
 def plot_settling(args):
-    folder = pathlib.Path(args.run)
-    steps = settling_run(folder)
-    view = offset_loop_view([folder])
-    corner = folder.name
+    folders = [pathlib.Path(run) for run in args.run]
+    runs = {folder: settling_run(folder) for folder in folders}
+    same_steps(runs)
+    view = offset_loop_view(folders)
+    corners = [folder.name for folder in folders]
+    if len(set(corners)) != len(corners):
+        raise DataError(f"the run folders {folder_names(folders)} do not name one corner each")
 
-    figure, axes = new_figure(nrows=2, ncols=2, sharex=True, gridspec_kw={"height_ratios": (1, 2)})
-    print(f"{relative(args.output)}: settling bench, {view}, {corner}, {relative(folder)}")
-    for column, step in enumerate(steps.values()):
-        after = (step["time"] - step["start"]) * 1e6
-        shown = after >= -args.before
-        output = step["output"] * 1e3
-        target = step["target_mv"]
-        title = f"code {step['first']} to {step['second']}"
+    figure, axes = new_figure(nrows=3, ncols=2, sharex=True, gridspec_kw={"height_ratios": (1.1, 1, 1.8)})
+    print(f"{relative(args.output)}: settling bench, {view}, {', '.join(corners)}, {folder_names(folders)}")
+    for column, name in enumerate(("up", "down")):
+        strip, whole, zoom = axes[:, column]
+        reference = runs[folders[0]][name]
+        title = f"code {reference['first']} to {reference['second']}"
+        targets = []
+        for corner, steps in zip(corners, runs.values()):
+            step = steps[name]
+            after = (step["time"] - step["start"]) * 1e6
+            shown = after >= -args.before
+            output = step["output"] * 1e3
+            target = step["target_mv"]
+            targets.append(target)
+            colour, style = CORNER_COLOURS.get(corner), CORNER_STYLES.get(corner, "-.")
 
-        whole, zoom = axes[0, column], axes[1, column]
-        whole.plot(after[shown], output[shown], color="tab:blue")
-        whole.set_title(f"{title}, whole trace", fontsize=10)
+            # loop lines, top to bottom
+            for row, line in enumerate(CONTROL_LINES):
+                level = 1.5 * (len(CONTROL_LINES) - 1 - row)
+                strip.plot(after[shown], level + step["lines"][line][shown] / step["vdd"], style, color=colour,
+                           linewidth=1)
+            # switch moments, through the whole column
+            for moment in sorted({time for moments in step["moments"].values() for time, rises in moments}):
+                moment = (moment - step["start"]) * 1e6
+                if moment >= -args.before:
+                    for axis in (strip, whole, zoom):
+                        axis.axvline(moment, color="0.55", linewidth=0.6, linestyle=":")
+
+            whole.plot(after[shown], output[shown], style, color=colour, linewidth=1)
+            zoom.axhspan(target - args.band, target + args.band, color=colour, alpha=0.1)
+            zoom.axhline(target, color=colour, linewidth=0.6)
+            zoom.plot(after[shown], output[shown], style, color=colour, linewidth=1,
+                      label=f"{corner}, settled at {step['settle_us']:.2f} us")
+            zoom.axvline(step["settle_us"], color=colour, linestyle="-.", linewidth=1.2)
+
+            peak = np.argmax(np.abs(output - target) * (after > 0))
+            print(f"  {corner}, {title}: {step['before_mv']:.2f} mV before, {target:.2f} mV after, "
+                  f"peak {output[peak]:.0f} mV at {after[peak]:.2f} us, settled to ±{args.band:g} mV "
+                  f"in {step['settle_us']:.2f} us")
+            spans = []
+            for line in CONTROL_LINES:
+                times = [f"{(rise - step['start']) * 1e6:.2f} to {(fall - step['start']) * 1e6:.2f}"
+                         for rise, fall in step["spans"][line]]
+                spans.append(f"{line} {', '.join(times) or 'never'}")
+            print(f"    high (us after the step): {'; '.join(spans)}")
+
+        strip.set_title(title, fontsize=10)
+        strip.set_yticks([1.5 * (len(CONTROL_LINES) - 1 - row) + 0.5 for row in range(len(CONTROL_LINES))],
+                         CONTROL_LINES if column == 0 else [], fontsize=7)
+        strip.set_ylim(-0.3, 1.5 * len(CONTROL_LINES) - 0.2)
+        strip.grid(axis="x", alpha=0.3)
         whole.grid(alpha=0.3)
-
-        zoom.axhspan(target - args.band, target + args.band, color="tab:green", alpha=0.15,
-                     label=f"±{args.band:g} mV about {target:.2f} mV")
-        zoom.axhline(target, color="tab:green", linewidth=0.8)
-        zoom.plot(after[shown], output[shown], color="tab:blue", label="output offset")
-        zoom.axvline(step["settle_us"], color="tab:red", linestyle="--", label=f"settled at {step['settle_us']:.2f} us")
-        zoom.set_ylim(target - 4 * args.band, target + 4 * args.band)
+        zoom.set_ylim(min(targets) - 4 * args.band, max(targets) + 4 * args.band)
         zoom.set_xlabel("time after the step (us)")
-        zoom.legend(loc="upper right", fontsize=8)
+        zoom.legend(title=f"output, ±{args.band:g} mV about each corner's target", loc="upper right",
+                    fontsize=7, title_fontsize=7)
         zoom.grid(alpha=0.3)
 
-        peak = np.argmax(np.abs(output - target) * (after > 0))
-        print(f"  {title}: {step['before_mv']:.2f} mV before, {target:.2f} mV after, "
-              f"peak {output[peak]:.0f} mV at {after[peak]:.2f} us, settled to ±{args.band:g} mV "
-              f"in {step['settle_us']:.2f} us")
-
-    axes[0, 0].set_ylabel("output (mV)")
     axes[1, 0].set_ylabel("output (mV)")
-    axes[1, 0].set_xlim(-args.before, None)
-    up = steps["up"]
+    axes[2, 0].set_ylabel("output (mV)")
+    axes[2, 0].set_xlim(-args.before, None)
+    up = runs[folders[0]]["up"]
     figure.suptitle(f"Output offset after a {abs(up['second'] - up['first'])} dB gain step, "
-                    f"{up['offset'] * 1e3:g} mV input offset\n{view}, {corner}",
-                    fontsize=11)
-    save(figure, args.output, f"settling bench, {corner}, run folder {relative(folder)}")
+                    f"{up['offset'] * 1e3:g} mV input offset, and the loop lines (switch moments dotted)\n"
+                    f"{view}, {', '.join(corners)}", fontsize=10)
+    save(figure, args.output, f"settling bench, run folders {folder_names(folders)}")
+
+
+def tracking_offsets(points, codes, span, parent):
+    """The input offsets in mV of the runs at codes, with zero and both ends of span, which they must hold."""
+    offsets = {round(vos * 1e3, 9) for folders in points.values() for code, vos in folders if code in codes}
+    outside = sorted(offset for offset in offsets if not span[0] <= offset <= span[1])
+    if outside:
+        raise DataError(f"{parent}: runs at {', '.join(f'{offset:g}' for offset in outside)} mV, "
+                        f"outside the plotted {span[0]:g} to {span[1]:g} mV")
+    return sorted(offsets | {0.0, *span})
 
 
 def plot_tracking(args):
     parent = pathlib.Path(args.runs)
     low, high = specification_range(args.limits, "highpass_corner")
-    corners, offsets = args.corners, np.array(args.offsets)
+    corners = args.corners
+    points = {corner: point_folders(parent, corner, ["code", "vos"]) for corner in corners}
+    offsets = tracking_offsets(points, args.codes, args.span, parent)
     table, folders = {}, []
     for corner in corners:
-        points = point_folders(parent, corner, ["code", "vos"])
         for code in args.codes:
-            row = []
-            for offset in offsets:
-                folder = pick(points, (code, offset * 1e-3), parent, f"code {code}, {offset:g} mV at {corner}")
+            row = {}
+            # from zero outward, so that a missing set names its first missing point
+            for offset in sorted(offsets, key=lambda offset: (abs(offset), offset)):
+                folder = pick(points[corner], (code, offset * 1e-3), parent, f"code {code}, {offset:g} mV at {corner}")
                 folders.append(folder)
-                row.append(printed(folder / "run.log", ["hpf_khz"])["hpf_khz"])
-            table[corner, code] = np.array(row)
+                row[offset] = printed(folder / "run.log", ["hpf_khz"])["hpf_khz"]
+            table[corner, code] = np.array([row[offset] for offset in offsets])
     view = offset_loop_view(folders)
 
     figure, axes = new_figure()
@@ -349,10 +497,11 @@ def plot_tracking(args):
     axes.set_xlabel("differential input offset (mV)")
     axes.set_ylabel("high-pass corner (kHz)")
     axes.set_xticks(offsets)
+    axes.set_xlim(args.span[0] - 1, args.span[1] + 1)
     axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
     axes.grid(which="both", alpha=0.3)
-    axes.legend(loc="upper left", fontsize=8, ncol=2)
+    axes.legend(loc="upper center", fontsize=8, ncol=2)
     axes.set_title(f"High-pass corner against input offset\n{view}, {', '.join(corners)}")
     save(figure, args.output, f"tracking_range records (make tracking-range), run folders {relative(parent)}")
 
@@ -375,14 +524,16 @@ def main(argv=None):
     response = commands.add_parser("response", help="channel response at three codes")
     response.add_argument("--runs", default=str(SIM / "lulvga.sim.channel_ac/spec/channel_ac"),
                           help="folder of the channel_ac bench's runs, one for each code")
-    response.add_argument("--corner", default="typical")
+    response.add_argument("--corners", nargs="+", default=["typical", "slow_cold"])
     response.add_argument("--codes", type=int, nargs="+", default=[0, 21, 42])
     response.add_argument("--output", default=str(DOC / "response.png"))
     response.set_defaults(make=plot_response)
 
     settling = commands.add_parser("settling", help="output offset after the gain steps")
-    settling.add_argument("--run", default=str(SIM / "lulvga.sim.settling/spec/settling/typical"),
-                          help="run folder of the settling bench")
+    settling.add_argument("--run", nargs="+",
+                          default=[str(SIM / "lulvga.sim.settling/spec/settling" / corner)
+                                   for corner in ("typical", "slow_cold")],
+                          help="run folders of the settling bench, one for each corner and named by it")
     settling.add_argument("--band", type=float, default=10, help="the settling bench's error band in mV")
     settling.add_argument("--before", type=float, default=2, help="time shown before the step in us")
     settling.add_argument("--output", default=str(DOC / "settling.png"))
@@ -393,7 +544,8 @@ def main(argv=None):
                           help="folder of the tracking_range runs")
     tracking.add_argument("--corners", nargs="+", default=["typical", "slow_cold", "fast_hot"])
     tracking.add_argument("--codes", type=int, nargs="+", default=[0, 42])
-    tracking.add_argument("--offsets", type=float, nargs="+", default=[0, 5, 10, 13, 20], help="input offsets in mV")
+    tracking.add_argument("--span", type=float, nargs=2, default=[-20, 20],
+                          help="least and greatest input offset in mV; the runs must hold both and zero")
     tracking.add_argument("--limits", default=str(LIMITS))
     tracking.add_argument("--output", default=str(DOC / "tracking_range.png"))
     tracking.set_defaults(make=plot_tracking)

@@ -34,7 +34,7 @@ def deck_text():
     for line in table[0]:
         on = [code for code in all_codes if table[code][line]]
         lines.append(f"v{line} {line} 0 {{vdd*({condition(on)})}}")
-    lines += ["vmiller_low miller_low 0 0", "vloop_bypass loop_bypass 0 0"]
+    lines += [f"v{line} {line} 0 0" for line in decode.LOOP_LINES]
     return "\n".join(lines) + "\n"
 
 

@@ -11,24 +11,27 @@ module sequencer_check_tb;
     logic [5:0] code = '0;
     logic coarse_hi;
     logic [21:0] fine_sel;
-    logic miller_low;
-    logic loop_bypass;
+    logic miller_low_c;
+    logic loop_bypass_c;
+    logic miller_low_f;
+    logic loop_bypass_f;
 
     lulvga_sequencer dut (.*);
 
     always #25 clk = ~clk;
 
     int fast_cycles;
-    int restore_cycles;
+    int restore_coarse_cycles;
+    int restore_fine_cycles;
     int sequence_cycles;
 
     // The model keeps the code history as the outputs see it: a code taken at one clock reaches
     // the switches at the next, and age counts the clocks since the switches last changed or
-    // since reset. Age stops at the end of the sequence, where both windows are closed.
+    // since reset. Age stops at the end of the fine restore, where every window is closed.
     int model_setting;
     int model_taken;
     int model_age;
-    logic [24:0] model_outputs;
+    logic [26:0] model_outputs;
 
     // One check is one ordered code pair, driven from a settled state at the first code and
     // compared at every clock until the outputs are settled at the second. Failures count the
@@ -57,9 +60,13 @@ module sequencer_check_tb;
         end
     endfunction
 
-    function logic [24:0] expected_outputs();
-        return {switch_table[model_setting], model_age < fast_cycles,
-                model_age >= fast_cycles && model_age < sequence_cycles};
+    // Both stages share the low-gain window and start their restores together.
+    function logic [26:0] expected_outputs();
+        logic low;
+        low = model_age < fast_cycles;
+        return {switch_table[model_setting],
+                low, !low && model_age < fast_cycles + restore_coarse_cycles,
+                low, !low && model_age < fast_cycles + restore_fine_cycles};
     endfunction
 
     // model at a rising edge
@@ -84,15 +91,16 @@ module sequencer_check_tb;
     endfunction
 
     function void compare();
-        logic [24:0] seen;
-        seen = {coarse_hi, fine_sel, miller_low, loop_bypass};
+        logic [26:0] seen;
+        seen = {coarse_hi, fine_sel, miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f};
         compares++;
         if (seen !== model_outputs) begin
             failures++;
             if (failures <= SHOWN_MISMATCHES)
-                $display("mismatch at %0t ps in %s: outputs %b %b %b %b, model %b %b %b %b", $time, scene,
-                         seen[24], seen[23:2], seen[1], seen[0],
-                         model_outputs[24], model_outputs[23:2], model_outputs[1], model_outputs[0]);
+                $display("mismatch at %0t ps in %s: outputs %b %b %b%b %b%b, model %b %b %b%b %b%b", $time, scene,
+                         seen[26], seen[25:4], seen[3], seen[2], seen[1], seen[0],
+                         model_outputs[26], model_outputs[25:4], model_outputs[3], model_outputs[2],
+                         model_outputs[1], model_outputs[0]);
         end
     endfunction
 
@@ -150,10 +158,12 @@ module sequencer_check_tb;
 
     initial begin
         fast_cycles = dut.FAST_CYCLES;
-        restore_cycles = dut.RESTORE_CYCLES;
-        sequence_cycles = fast_cycles + restore_cycles;
+        restore_coarse_cycles = dut.RESTORE_COARSE_CYCLES;
+        restore_fine_cycles = dut.RESTORE_FINE_CYCLES;
+        sequence_cycles = fast_cycles + restore_fine_cycles;
         fill_switch_table();
-        $display("windows of the design: FAST_CYCLES %0d, RESTORE_CYCLES %0d", fast_cycles, restore_cycles);
+        $display("windows of the design: FAST_CYCLES %0d, RESTORE_COARSE_CYCLES %0d, RESTORE_FINE_CYCLES %0d",
+                 fast_cycles, restore_coarse_cycles, restore_fine_cycles);
 
         for (int first = 0; first < CODES; first++) begin
             walk.push_back(first);
@@ -173,7 +183,7 @@ module sequencer_check_tb;
         for (int step = 1; step < walk.size(); step++)
             run_pair(walk[step - 1], walk[step]);
 
-        // Changes at every clock of both windows and at the first idle clock: a new setting, the
+        // Changes at every clock of all windows and at the first idle clock: a new setting, the
         // coarse boundary, a return to the first code, a reset, and a second code that decodes the
         // same. Each run starts where the one before it settled.
         scene = "settling at code 63";
@@ -185,6 +195,18 @@ module sequencer_check_tb;
             run_restart(21, 30, 21, delay);
             run_reset(21, 45, 37, delay);
             run_restart(37, 50, 63, delay);
+        end
+
+        // The same with fine-only changes, first or second: 20 to 19 then 40, 20 to 21 then 22,
+        // and 22 to 30 then 20.
+        scene = "settling at code 20";
+        hold(20, sequence_cycles + 3);
+        for (int delay = 1; delay <= sequence_cycles + 1; delay++) begin
+            run_restart(20, 19, 40, delay);
+            scene = "settling at code 20";
+            hold(20, sequence_cycles + 3);
+            run_restart(20, 21, 22, delay);
+            run_restart(22, 30, 20, delay);
         end
 
         $display("compares = %0d", compares);

@@ -14,8 +14,10 @@ module sequencer_reset_tb;
     logic [5:0] code;
     logic coarse_hi;
     logic [21:0] fine_sel;
-    logic miller_low;
-    logic loop_bypass;
+    logic miller_low_c;
+    logic loop_bypass_c;
+    logic miller_low_f;
+    logic loop_bypass_f;
 
     lulvga_sequencer dut (.*);
 
@@ -29,10 +31,10 @@ module sequencer_reset_tb;
     end
 
     function void sample();
-        logic [24:0] seen;
-        seen = {coarse_hi, fine_sel, miller_low, loop_bypass};
+        logic [26:0] seen;
+        seen = {coarse_hi, fine_sel, miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f};
         samples++;
-        for (int index = 0; index < 25; index++)
+        for (int index = 0; index < $bits(seen); index++)
             if ($isunknown(seen[index])) begin
                 unknown_outputs++;
                 if (unknown_outputs <= SHOWN_UNKNOWNS)
@@ -40,8 +42,8 @@ module sequencer_reset_tb;
             end
     endfunction
 
-    // Holds the code until both windows have closed and stayed closed, sampling at every falling
-    // edge, and stops the test if that takes longer than one whole sequence.
+    // Holds the code until every window of both stages has closed and stayed closed, sampling at
+    // every falling edge, and stops the test if that takes longer than one whole sequence.
     task run_until_settled(input logic [5:0] next_code);
         int settled;
         settled = 0;
@@ -49,7 +51,7 @@ module sequencer_reset_tb;
         for (int cycle = 0; cycle < sequence_cycles + 8 && settled < SETTLED_CYCLES; cycle++) begin
             @(negedge clk);
             sample();
-            settled = (miller_low === 1'b0 && loop_bypass === 1'b0) ? settled + 1 : 0;
+            settled = {miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f} === 4'b0000 ? settled + 1 : 0;
         end
         if (settled < SETTLED_CYCLES) begin
             $display("unknown_outputs = %0d", unknown_outputs);
@@ -58,7 +60,7 @@ module sequencer_reset_tb;
     endtask
 
     initial begin
-        sequence_cycles = dut.FAST_CYCLES + dut.RESTORE_CYCLES;
+        sequence_cycles = dut.FAST_CYCLES + dut.RESTORE_FINE_CYCLES;
 
         // reset from unknown inputs
         #10 rst_n = 1'b0;

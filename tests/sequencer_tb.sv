@@ -9,8 +9,10 @@ module sequencer_tb;
     logic [5:0] code = '0;
     logic coarse_hi;
     logic [21:0] fine_sel;
-    logic miller_low;
-    logic loop_bypass;
+    logic miller_low_c;
+    logic loop_bypass_c;
+    logic miller_low_f;
+    logic loop_bypass_f;
 
     logic [6:0] stimulus [DEPTH];
     int cycles;
@@ -23,7 +25,8 @@ module sequencer_tb;
     // at the next falling edge, before the following row.
     initial begin
         $display("FAST_CYCLES %0d", dut.FAST_CYCLES);
-        $display("RESTORE_CYCLES %0d", dut.RESTORE_CYCLES);
+        $display("RESTORE_COARSE_CYCLES %0d", dut.RESTORE_COARSE_CYCLES);
+        $display("RESTORE_FINE_CYCLES %0d", dut.RESTORE_FINE_CYCLES);
         if (!$value$plusargs("cycles=%d", cycles))
             cycles = 0;
         if (cycles > 0)
@@ -31,7 +34,8 @@ module sequencer_tb;
         for (int row = 0; row < cycles; row++) begin
             {rst_n, code} = stimulus[row];
             @(negedge clk);
-            $display("%b %b %b %b", coarse_hi, fine_sel, miller_low, loop_bypass);
+            $display("%b %b %b %b %b %b", coarse_hi, fine_sel, miller_low_c, loop_bypass_c,
+                     miller_low_f, loop_bypass_f);
         end
         $finish;
     end

@@ -18,7 +18,8 @@ def ideal_taps(count, first_db, abuf=0.85, r1=10e3):
 def record(**changes):
     stage = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(22, 1).items()}}
     coarse = {**HAND, "cx": 1e-12, "r2": {str(tap): value for tap, value in ideal_taps(2, 21).items()}}
-    data = {"temperature": 27.0, "fast_cycles": 4, "restore_cycles": 160, "stages": {"coarse": coarse, "fine": stage},
+    data = {"temperature": 27.0, "fast_cycles": 4, "restore_coarse_cycles": 100, "restore_fine_cycles": 160,
+            "stages": {"coarse": coarse, "fine": stage},
             "noise": {"frequency": [1e4, 1e6, 1e7], "opamp": [5e-9] * 3, "coarse_loop": [10e-9] * 3,
                       "fine_loop": [10e-9] * 3}}
     for key, value in changes.items():
@@ -110,6 +111,31 @@ def test_settling_time_orders_unequal_pairs():
     assert times[0] != times[1]
 
 
+def test_each_stage_restores_for_its_own_window(monkeypatch):
+    # a fine-only change runs both stages' windows; the mode of every step is recorded per stage
+    channel = model.from_dict(record())
+    modes = {"coarse": [], "fine": []}
+    advance = model.Stage.advance
+
+    def recorded(stage, charge, miller, signal, gain, mode, step):
+        modes["coarse" if stage is channel.coarse else "fine"].append(mode)
+        return advance(stage, charge, miller, signal, gain, mode, step)
+
+    monkeypatch.setattr(model.Stage, "advance", recorded)
+    step = 5e-9
+    channel.settle(np.array([5]), np.array([6]), 20e-3, step=step, span=12e-6)
+    for name, cycles in (("coarse", 100), ("fine", 160)):
+        assert modes[name].count("low") * step == pytest.approx(4 / model.CLOCK_HZ, abs=1.5 * step)
+        assert modes[name].count("restore") * step == pytest.approx(cycles / model.CLOCK_HZ, abs=1.5 * step)
+
+
+def test_missing_restore_window_fails():
+    data = record()
+    del data["restore_fine_cycles"]
+    with pytest.raises(ValueError):
+        model.from_dict(data)
+
+
 def test_noise_of_one_resistor():
     data = record()
     channel = model.from_dict(data)
@@ -146,8 +172,8 @@ def test_missing_noise_fails():
 
 
 def test_windows_come_from_the_rtl():
-    fast, restore = model_bench.windows()
-    assert 1 <= fast < restore
+    fast, restore_coarse, restore_fine = model_bench.windows()
+    assert 1 <= fast < restore_coarse < restore_fine
 
 
 def test_printed_value_must_be_a_number():

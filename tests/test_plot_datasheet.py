@@ -10,6 +10,10 @@ from wrdata_files import write
 CASES = pathlib.Path(__file__).parent / "cases"
 EXTRACTED = "* The cells of bench x\n* offset_loop, extracted by Magic\n.subckt offset_loop vdd vss\n.ends\n"
 SCHEMATIC = "* The cells of bench x\n* offset_loop\n.subckt offset_loop vdd vss\n.ends\n"
+VDD = 1.2
+# loop lines high after the step at 4 us: (rise, fall) in s
+CONTROL_SPANS = {"miller_low_c": [(4.0752e-6, 4.2752e-6)], "loop_bypass_c": [(4.2752e-6, 9.2752e-6)],
+                 "miller_low_f": [(4.0752e-6, 4.2752e-6)], "loop_bypass_f": [(4.2752e-6, 12.2752e-6)]}
 
 
 def gain_run(folder, table="gain_steps_ideal.txt"):
@@ -19,7 +23,16 @@ def gain_run(folder, table="gain_steps_ideal.txt"):
     return folder
 
 
-def settling_run(folder, log=None):
+def control_line(time, spans, vdd=VDD):
+    """A loop line high over spans, with 20 ns edges centred on each rise and fall."""
+    corners, levels = [time[0]], [0.0]
+    for rise, fall in spans:
+        corners += [rise - 10e-9, rise + 10e-9, fall - 10e-9, fall + 10e-9]
+        levels += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, corners + [time[-1]], levels + [0.0])
+
+
+def settling_run(folder, log=None, vdd=VDD):
     folder.mkdir(parents=True, exist_ok=True)
     time = np.arange(0, 20e-6, 10e-9)
     for name, first, second, before, after in (("up", 5, 35, 0.0, 6e-3), ("down", 35, 5, 6e-3, 0.0)):
@@ -27,10 +40,33 @@ def settling_run(folder, log=None):
                                            f".param first={first} second={second} step=4e-06 handover=2e-06 "
                                            f"presettle=0 offset=0.02\n")
         write(folder / f"{name}.dat", time, np.where(time < 4e-6, before, after + 0.1 * np.exp(-(time - 4e-6) / 1e-6)))
+        lines = [control_line(time, spans, vdd) for spans in CONTROL_SPANS.values()]
+        write(folder / f"{name}_control.dat", time, *lines)
+    (folder / "header.spice").write_text(f"* typical\n.temp 27\n.param vdd={vdd:g}\n")
     (folder / "command.log").write_text(log or "op_code5_mv = 0.0000\nop_code35_mv = 6.0000\n"
                                                "settle_up_us = 2.3026\nsettle_down_us = 2.3026\nsettle_us = 2.3026\n")
     (folder / "cells.spice").write_text(EXTRACTED)
     return folder
+
+
+def response_run(folder, code, hpf_khz=7.5):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(2, 9, 281)
+    write(folder / "channel_ac.dat", frequency, code - 20 * np.log10(np.hypot(1, hpf_khz * 1e3 / frequency)))
+    (folder / "run.log").write_text(f"bw_mhz = 30.0\nhpf_khz = {hpf_khz}\npassband_db = {code - 0.1}\n")
+    (folder / "cells.spice").write_text(EXTRACTED)
+    return folder
+
+
+def tracking_runs(parent, offsets=("-20m", "-13m", "-10m", "-5m", "0", "5m", "10m", "13m", "20m")):
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        for code in (0, 42):
+            for offset in offsets:
+                folder = parent / f"{corner}_code_{code}_vos_{offset}"
+                folder.mkdir(parents=True)
+                (folder / "run.log").write_text(f"hpf_khz = {7.5 + code * abs(plot_datasheet.spice_number(offset))}\n")
+                (folder / "cells.spice").write_text(EXTRACTED)
+    return parent
 
 
 def fails(argv, capsys, words):
@@ -154,6 +190,81 @@ def test_settling_run_refuses(tmp_path):
         plot_datasheet.settling_run(folder)
 
 
+def test_control_lines_known_answer(tmp_path):
+    steps = plot_datasheet.settling_run(settling_run(tmp_path, vdd=1.08))
+    for step in steps.values():
+        assert step["vdd"] == 1.08
+        assert list(step["lines"]) == list(CONTROL_SPANS)
+        for line, spans in CONTROL_SPANS.items():
+            times = [time for span in spans for time in span]
+            assert [moment for moment, rises in step["moments"][line]] == pytest.approx(times, abs=1e-13)
+            assert [rises for moment, rises in step["moments"][line]] == [True, False] * len(spans)
+            assert len(step["spans"][line]) == len(spans)
+            for read, known in zip(step["spans"][line], spans):
+                assert read == pytest.approx(known, abs=1e-13)
+    assert steps["up"]["lines"]["loop_bypass_f"][np.searchsorted(steps["up"]["time"], 10e-6)] == 1.08
+
+
+def test_high_spans():
+    assert plot_datasheet.high_spans([], False, 0, 1) == []
+    assert plot_datasheet.high_spans([], True, 0, 1) == [(0, 1)]
+    assert plot_datasheet.high_spans([(0.5, False)], True, 0, 1) == [(0, 0.5)]
+    assert plot_datasheet.high_spans([(0.2, True), (0.4, False), (0.8, True)], False, 0, 1) == [(0.2, 0.4), (0.8, 1)]
+
+
+def test_control_lines_refused(tmp_path):
+    (settling_run(tmp_path / "missing") / "down_control.dat").unlink()
+    with pytest.raises(plot_datasheet.DataError, match="down_control.dat is missing"):
+        plot_datasheet.settling_run(tmp_path / "missing")
+
+    # cut in the middle of its last row
+    folder = settling_run(tmp_path / "cut")
+    lines = (folder / "up_control.dat").read_text().splitlines()
+    (folder / "up_control.dat").write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:5])]) + "\n")
+    with pytest.raises(plot_datasheet.DataError, match="not whole time and value pairs"):
+        plot_datasheet.settling_run(folder)
+
+    # whole rows missing at the end
+    folder = settling_run(tmp_path / "short")
+    lines = (folder / "up_control.dat").read_text().splitlines()
+    (folder / "up_control.dat").write_text("\n".join(lines[:1200]) + "\n")
+    with pytest.raises(plot_datasheet.DataError, match="in 1200 points, the output from 0 to 2e-05 s in 2001 points"):
+        plot_datasheet.settling_run(folder)
+
+    folder = settling_run(tmp_path / "three")
+    time = np.arange(0, 20e-6, 10e-9)
+    write(folder / "up_control.dat", time, *(control_line(time, spans) for spans in list(CONTROL_SPANS.values())[:3]))
+    with pytest.raises(plot_datasheet.DataError, match="holds 3 vectors instead of the loop lines"):
+        plot_datasheet.settling_run(folder)
+
+    folder = settling_run(tmp_path / "between")
+    lines = [control_line(time, spans) for spans in CONTROL_SPANS.values()]
+    lines[1][900:905] = 0.6
+    write(folder / "up_control.dat", time, *lines)
+    with pytest.raises(plot_datasheet.DataError, match="loop_bypass_c is at 0.600 V at 9.01e-06 s, between the logic"):
+        plot_datasheet.settling_run(folder)
+
+    folder = settling_run(tmp_path / "no_header")
+    (folder / "header.spice").unlink()
+    with pytest.raises(plot_datasheet.DataError, match="header.spice is missing"):
+        plot_datasheet.settling_run(folder)
+    (folder / "header.spice").write_text(".param vdd=1.2\n.param vdd=1.08\n")
+    with pytest.raises(plot_datasheet.DataError, match="holds 2 vdd parameters"):
+        plot_datasheet.settling_run(folder)
+
+
+# tracking range
+
+def test_tracking_offsets_come_from_the_runs(tmp_path):
+    parent = tracking_runs(tmp_path / "runs")
+    points = {corner: plot_datasheet.point_folders(parent, corner, ["code", "vos"]) for corner in ("typical",)}
+    assert plot_datasheet.tracking_offsets(points, [0, 42], [-20, 20], parent) == [-20, -13, -10, -5, 0, 5, 10, 13, 20]
+    with pytest.raises(plot_datasheet.DataError, match="runs at -20, 20 mV, outside the plotted -15 to 15 mV"):
+        plot_datasheet.tracking_offsets(points, [0, 42], [-15, 15], parent)
+    # ends of the span and zero even where no run holds them
+    assert plot_datasheet.tracking_offsets({"typical": {}}, [0], [-20, 20], parent) == [-20, 0, 20]
+
+
 # command line
 
 def test_command_line_plots(tmp_path, capsys):
@@ -166,6 +277,34 @@ def test_command_line_plots(tmp_path, capsys):
     plot_datasheet.main(["settling", "--run", str(settling_run(tmp_path / "settling")), "--output", str(output)])
     assert output.stat().st_size > 1000
 
+    output = tmp_path / "settling_corners.png"
+    runs = [str(settling_run(tmp_path / "settling_runs" / corner, vdd=vdd))
+            for corner, vdd in (("typical", 1.2), ("slow_cold", 1.08))]
+    capsys.readouterr()
+    plot_datasheet.main(["settling", "--run", *runs, "--output", str(output)])
+    assert output.stat().st_size > 1000
+    caption = capsys.readouterr().out
+    assert "settling bench, schematic, offset loop extracted, typical, slow_cold" in caption
+    assert "  slow_cold, code 35 to 5: 6.00 mV before, 0.00 mV after" in caption
+    assert ("    high (us after the step): miller_low_c 0.08 to 0.28; loop_bypass_c 0.28 to 5.28; "
+            "miller_low_f 0.08 to 0.28; loop_bypass_f 0.28 to 8.28") in caption
+
+    output = tmp_path / "response.png"
+    for corner in ("typical", "slow_cold"):
+        for code in (0, 21, 42):
+            response_run(tmp_path / "channel_ac" / f"{corner}_code_{code}", code)
+    plot_datasheet.main(["response", "--runs", str(tmp_path / "channel_ac"), "--output", str(output)])
+    assert output.stat().st_size > 1000
+    caption = capsys.readouterr().out
+    assert "channel_ac bench, schematic, offset loop extracted, typical, slow_cold" in caption
+    assert "  code 21, slow_cold: passband 20.90 dB at 1 MHz, -3 dB from 7.50 kHz to 30.0 MHz" in caption
+
+    output = tmp_path / "tracking.png"
+    plot_datasheet.main(["tracking", "--runs", str(tracking_runs(tmp_path / "tracking")), "--output", str(output)])
+    assert output.stat().st_size > 1000
+    assert ("  fast_hot, code 42: -20 mV 8.34, -13 mV 8.05, -10 mV 7.92, -5 mV 7.71, 0 mV 7.50, 5 mV 7.71, "
+            "10 mV 7.92, 13 mV 8.05, 20 mV 8.34 kHz") in capsys.readouterr().out
+
 
 def test_command_line_fails_without_plotting(tmp_path, capsys):
     output = tmp_path / "gain.png"
@@ -173,4 +312,37 @@ def test_command_line_fails_without_plotting(tmp_path, capsys):
           capsys, "holds 42 gains")
     fails(["response", "--runs", str(tmp_path / "none"), "--output", str(output)], capsys, "is missing")
     fails(["tracking", "--runs", str(tmp_path), "--output", str(output)], capsys, "holds no run for code 0, 0 mV")
+    assert not output.exists()
+
+
+def test_command_line_fails_for_a_corner_missing(tmp_path, capsys):
+    output = tmp_path / "plot.png"
+    typical = settling_run(tmp_path / "settling" / "typical")
+    fails(["settling", "--run", str(typical), str(tmp_path / "settling" / "slow_cold"), "--output", str(output)],
+          capsys, "settling/slow_cold is missing")
+    # a corner whose run had another input offset
+    other = settling_run(tmp_path / "settling" / "slow_cold")
+    for name in ("up", "down"):
+        (other / f"{name}.sp").write_text((other / f"{name}.sp").read_text().replace("offset=0.02", "offset=0.01"))
+    fails(["settling", "--run", str(typical), str(other), "--output", str(output)], capsys, "is not that of")
+    fails(["settling", "--run", str(typical), str(typical), "--output", str(output)],
+          capsys, "do not name one corner each")
+
+    for corner, codes in (("typical", (0, 21, 42)), ("slow_cold", (0, 42))):
+        for code in codes:
+            response_run(tmp_path / "channel_ac" / f"{corner}_code_{code}", code)
+    fails(["response", "--runs", str(tmp_path / "channel_ac"), "--output", str(output)],
+          capsys, "holds no run for code 21 at slow_cold")
+
+    parent = tracking_runs(tmp_path / "tracking")
+    (parent / "slow_cold_code_42_vos_-13m" / "run.log").unlink()
+    fails(["tracking", "--runs", str(parent), "--output", str(output)],
+          capsys, "slow_cold_code_42_vos_-13m/run.log is missing")
+    shutil.rmtree(parent / "slow_cold_code_42_vos_-13m")
+    fails(["tracking", "--runs", str(parent), "--output", str(output)],
+          capsys, "holds no run for code 42, -13 mV at slow_cold")
+    # a set of records from before the negative offsets
+    parent = tracking_runs(tmp_path / "positive", ("0", "5m", "10m", "13m", "20m"))
+    fails(["tracking", "--runs", str(parent), "--output", str(output)],
+          capsys, "holds no run for code 0, -20 mV at typical")
     assert not output.exists()

@@ -163,6 +163,23 @@ def test_bench_flags_an_operating_point_from_the_transient_fallback(monkeypatch,
     assert settling_bench.operating_point(tmp_path, 35, 20e-3, "s.vvp") == (0.5, True)
 
 
+def test_bench_step_run_writes_the_control_lines_apart(monkeypatch, tmp_path):
+    decks = {}
+
+    def simulate(folder, name, parameters, control, vvp):
+        decks[name] = control
+        return ""
+
+    monkeypatch.setattr(settling_bench, "simulate", simulate)
+    assert settling_bench.step_run(tmp_path, "up", 5, 35, 20e-3, 12e-6, 22e-6, 0, "s.vvp") is False
+    gates = "v(miller_low_c) v(loop_bypass_c) v(miller_low_f) v(loop_bypass_f)"
+    save, linearize = decks["up"][0], decks["up"][2]
+    assert save.startswith("save outp outn ") and save.endswith(gates)
+    assert linearize.startswith("linearize v(outp) v(outn) ") and linearize.endswith(gates)
+    assert decks["up"][-3:] == ["wrdata up.dat output", "wrdata up_loops.dat coarse_x coarse_y fine_x fine_y",
+                                f"wrdata up_control.dat {gates}"]
+
+
 def test_bench_reads_the_settled_value_and_drift_before_a_step(tmp_path):
     # creeping up by 0.1 mV/us to 3 mV at the step, then a step that must not count
     output = np.where(TIME <= 20e-6, 3e-3 - 100 * (20e-6 - TIME), 0.3)
@@ -171,3 +188,14 @@ def test_bench_reads_the_settled_value_and_drift_before_a_step(tmp_path):
     assert value == pytest.approx(3e-3, abs=1e-9) and drift == pytest.approx(0.5e-3, abs=1e-9)
     with pytest.raises(ValueError):
         settling_bench.settled_before(tmp_path / "e.txt", 3e-6)
+
+
+@pytest.mark.parametrize("text, code", [("20", 20), ("20.0", 20), ("0", 0), ("63", 63)])
+def test_code_from_signoff_parameters(text, code):
+    assert settling_bench.code_number(text) == code
+
+
+@pytest.mark.parametrize("text", ["20.5", "64", "-1", "twenty", ""])
+def test_bad_code_fails(text):
+    with pytest.raises((settling_bench.argparse.ArgumentTypeError, ValueError)):
+        settling_bench.code_number(text)

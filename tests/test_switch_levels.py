@@ -7,11 +7,16 @@ from lulvga import decode
 from scripts import switch_levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LINES = [*decode.levels(0), "miller_low", "loop_bypass"]
+LINES = [*decode.levels(0), *decode.LOOP_LINES]
 
 
 def test_committed_file_is_current():
     assert (ROOT / "benches" / "switch_levels.spice").read_text() == switch_levels.deck_text()
+
+
+def test_loop_lines_hold_both_stages_low():
+    assert decode.LOOP_LINES == ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
+    assert switch_levels.deck_text().splitlines()[-4:] == [f"v{line} {line} 0 0" for line in decode.LOOP_LINES]
 
 
 def test_levels_follow_code_in_ngspice(tmp_path):
@@ -38,7 +43,7 @@ end
     assert [int(row[0]) for row in rows] == list(range(64))
     for row in rows:
         code, volts = int(row[0]), [float(value) for value in row[1:]]
-        expected = {**decode.levels(code), "miller_low": 0, "loop_bypass": 0}
+        expected = {**decode.levels(code), **dict.fromkeys(decode.LOOP_LINES, 0)}
         assert dict(zip(LINES, volts)) == pytest.approx({line: 1.2 * bit for line, bit in expected.items()}), code
 
 
