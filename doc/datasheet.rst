@@ -16,17 +16,20 @@ loop's fast-settling windows after a change.
                            ^-- offset loop <-+                      ^-- offset loop <-+
                            (R, C1 x Miller gain, Gm)                 (R, C1 x Miller gain, Gm)
 
-   code[5:0], clk, rst_n ---> lulvga_sequencer ---> coarse_hi, fine_sel[21:0], miller_low, loop_bypass
+   code[5:0], clk, rst_n ---> lulvga_sequencer ---> coarse_hi, fine_sel[21:0],
+                                                   miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f
    bias (beta multiplier with start-up) feeds both stages
 
 Each stage is a V-I converter: an op-amp forces the input across the selected tap pair of the R2
 string, and the current flows through a source follower into the load R1. An NMOS follower
 buffers the core node. The stage gain is Abuf·2R1/R2, so only the tap changes with the code. Each
-offset loop senses the stage output through R (1 Mohm of rhigh per side) into a node X, whose 5 pF
-cmim capacitors are multiplied by a Miller amplifier of gain about 88, and a folded PMOS pair
-injects the correction into R1. After every code change the sequencer drops the Miller gain to
-about 1.2 for 200 ns and then closes a bypass of R for 8 us, so the loop sheds the charge of the
-old setting quickly. The offset loop with its two Miller amplifiers is drawn (43,240 um²).
+offset loop senses the stage output through R (2.4 Mohm of rhigh per side) into a node X, whose
+5 pF cmim capacitors are multiplied by a Miller amplifier of gain 70, and a folded PMOS pair
+injects the correction into R1 with a DC loop gain of about 25. After every code change the
+sequencer drops both Miller gains to about 1.2 for 200 ns and then closes each stage's bypass of R,
+for 5 us in the coarse stage and 8 us in the fine stage, so the loops shed the charge of the old
+setting quickly. The loops track ±20 mV of differential input offset at every code. The offset
+loop with its two Miller amplifiers is drawn (67,157 um²).
 
 Pins
 ----
@@ -55,12 +58,12 @@ Channel ``lulvga_channel``:
    * - fine_sel0 to fine_sel21
      - logic inputs, one-hot
      - fine stage tap, 0 to 21 dB
-   * - miller_low
-     - logic input
-     - both Miller amplifiers at low gain
-   * - loop_bypass
-     - logic input
-     - both sense resistors bypassed
+   * - miller_low_c, miller_low_f
+     - logic inputs
+     - the coarse or the fine stage's Miller amplifiers at low gain
+   * - loop_bypass_c, loop_bypass_f
+     - logic inputs
+     - the coarse or the fine stage's sense resistors bypassed
 
 Sequencer ``lulvga_sequencer``:
 
@@ -80,7 +83,7 @@ Sequencer ``lulvga_sequencer``:
    * - code[5:0]
      - input
      - gain in dB; codes above 42 act as 42
-   * - coarse_hi, fine_sel[21:0], miller_low, loop_bypass
+   * - coarse_hi, fine_sel[21:0], miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f
      - outputs
      - to the channel's pins of the same names, through kit buffers (sg13g2_buf_1 in the
        benches)
@@ -129,10 +132,10 @@ Operating conditions
      - 20
      -
      - MHz
-   * - Input offset for the rated high-pass corner (code 42)
-     - -10
+   * - Differential input offset for the rated high-pass corner
+     - -20
      -
-     - 10
+     - 20
      - mV
 
 The benches drive the input through 1 kohm per side and the logic through kit buffers. The
@@ -142,19 +145,20 @@ capacitors) and fast_hot (ff, 1.32 V, 85 °C, best resistors and capacitors).
 Electrical characteristics
 --------------------------
 
-All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-23 (.ci/run
-on a clean clone of commit 053642c), over the three corners, and the table is written from its
+All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-24 (.ci/run
+on a clean clone of commit 5a10ffe), over the three corners, and the table is written from its
 run folders by ``make datasheet-table``. "extracted core" means the channel with its offset loops
 simulated from the drawn layout (capacitance only) and the other blocks on their schematics. Rows
 over mismatch give the least and greatest sample and no typical value.
 
 .. include:: datasheet_characteristics.rst
 
-The input noise misses the specification's stretch goal of 25 nV/rtHz at fast_hot, and HD3 at
-slow_cold misses its stretch goal of -50 dBc. Neither gates a release.
+The input noise misses the specification's stretch goal of 25 nV/rtHz at every corner (27.1 to
+33.3 nV/rtHz), and HD3 meets its stretch goal of -50 dBc with 0.3 dB to spare at slow_cold and
+code 42. Neither stretch row gates a release.
 
 From the model, which takes its parameters from block runs at each corner (``make
-model-records`` of 2026-12-23, offset loop extracted; see the design notes for how it compares
+model-records`` of 2026-12-24, offset loop extracted; see the design notes for how it compares
 with the transistors):
 
 .. list-table::
@@ -170,24 +174,24 @@ with the transistors):
      - -0.25 dB
      - -1.11 dB
    * - Input noise, 10 kHz to 10 MHz, code 0
-     - 770 uV rms
-     - 707 uV rms
-     - 832 uV rms
+     - 1093 uV rms
+     - 938 uV rms
+     - 1225 uV rms
    * - Input noise, 10 kHz to 10 MHz, code 21
-     - 87 uV rms
-     - 79 uV rms
-     - 94 uV rms
+     - 113 uV rms
+     - 97 uV rms
+     - 127 uV rms
    * - Input noise, 10 kHz to 10 MHz, code 42
-     - 71 uV rms
-     - 65 uV rms
-     - 76 uV rms
+     - 89 uV rms
+     - 77 uV rms
+     - 98 uV rms
    * - Settling, slowest of all 43 by 43 code pairs
-     - 3.8 us (21 to 20)
-     - 9.4 us (0 to 40)
-     - 2.4 us (21 to 20)
+     - 2.1 us (19 to 42)
+     - 3.3 us (14 to 42)
+     - 0.8 us (21 to 42)
 
-The model's settling is a ranking of the code pairs and not a bound: on transistors the 30 dB
-step takes 1.6 to 2.1 times as long as in the model.
+The model's settling is a ranking of the code pairs and not a bound: on transistors the 1 dB
+step from 21 to 20 takes 2.9 us at slow_cold where the model reads 2.0 us.
 
 Gain and response
 -----------------
@@ -196,43 +200,84 @@ Gain and response
 
 .. image:: response.png
 
-At code 0 the response peaks about 3 dB above its passband near 75 MHz, where the two
-cascaded V-I loops are near their crossover, so its -3 dB bandwidth reads far above the
-20 MHz that the specification asks for. The peaking is 0.35 dB at code 21 and 0.14 dB at
-code 42 (channel_ac at typical, 2026-12-23).
+At code 0 the response peaks 2.6 dB above its 1 MHz gain near 84 MHz at typical (71 MHz at
+slow_cold), where the two cascaded V-I loops are near their crossover, so its -3 dB bandwidth
+reads far above the 20 MHz that the specification asks for. At codes 21 and 42 the response
+rises by at most 0.12 dB above its 1 MHz gain, at 2 to 3 MHz, and shows no peak near its band
+edge (channel_ac at typical and slow_cold, make datasheet-plots of 2026-12-24, offset loop
+extracted).
 
 Sequencer timing
 ----------------
 
 The code is sampled on the rising edge of clk. The switches take the new setting on the next
 rising edge, so they follow the code one to two clock periods after it changes (50 to 100 ns at
-20 MHz). On that edge miller_low is asserted for 4 clocks (200 ns), then loop_bypass alone for 160
-clocks (8 us). A code change inside either window starts the sequence over, and a change that
-decodes to the same setting (for example 50 to 63) starts nothing. Reset sets code 0 and runs the
-sequence once, so the channel must be given 8.3 us after reset is released before its offset is
-within specification. The output is within 10 mV of its new operating point within 10 us of a
-30 dB step (code 5 to 35 and back) at every corner with 20 mV of input offset (see the table).
-This does not hold for every code pair. A step from code 21 to 20, where the coarse stage
-switches down, settles in 4.95 us at typical, but at slow_cold it leaves 11.8 mV at the output
-22 us after the step, which the tracking loop removes with a time constant of about 56 us
-(recorded bench settling_worst_pair of 2026-12-23, see the design notes).
+20 MHz). On that edge both stages' windows start:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Clocks after the switches change
+     - coarse stage
+     - fine stage
+   * - 0 to 3 (200 ns)
+     - miller_low_c
+     - miller_low_f
+   * - 4 to 103 (5 us)
+     - loop_bypass_c
+     - loop_bypass_f
+   * - 104 to 163 (3 us)
+     - tracking
+     - loop_bypass_f
+   * - from 164
+     - tracking
+     - tracking
+
+Every change of the decoded setting starts both stages' windows, including a change of the fine
+tap alone, and a change inside any window starts both over. A change that decodes to the same
+setting (for example 50 to 63) starts nothing. The fine stage's restore outlasts the coarse
+stage's, so it absorbs what the coarse stage leaves when its bypass opens. Reset sets code 0 and
+runs the sequence once, so the channel must be given 8.3 us after reset is released before its
+offset is within specification.
+
+With 20 mV of input offset the output is within 10 mV of its new operating point within 10 us of
+every code change that the benches run, at every corner: the specification's 30 dB step (code 5
+to 35 and back), a 1 dB step across the coarse boundary (21 to 20 and back), the widest step (0
+to 42 and back), and the model's three slowest pairs of each corner, at that corner. The worst is
+3.18 us, from code 16 to 42 at slow_cold (``make settling-slowest-pairs`` of 2026-12-24, offset
+loop extracted). The model ranks every one of the 43 by 43 pairs (see the table above): the steps
+into code 42 are its slowest, and none of its pairs exceeds 3.4 us. The other pairs have not
+run on transistors.
 
 .. image:: settling.png
 
-The sequencer has been through the kit's stock OpenROAD flow (``make flow``, 2026-12-23): 246
-cells in 4,013 um² without fill, routed with no violation, and with 5 % derates a worst setup
-slack of 38.3 ns (slow corner) and a worst hold slack of 0.10 ns (fast corner) at 20 MHz. The
+The sequencer has been through the kit's stock OpenROAD flow (bench flow in the whole run of
+2026-12-24 on commit 5a10ffe): 305 cells in 4,993 um² without fill, routed with no violation, and
+with 5 % derates a worst setup slack of 38.00 ns (slow corner) and a worst hold slack of 0.14 ns
+(fast corner) at 20 MHz. The
 timing assumes that code and rst_n change at most 10 ns after a rising clock edge, and it leaves
 10 ns of each period to the switch drivers.
 
 Tracking range
 --------------
 
-With the Miller amplifiers linear, the high-pass corner is set by R, C1 and the Miller gain. A
-large input offset leaves a large correction at X, and once a Miller amplifier clips its stage's
-corner rises toward (1+L0)/(2π·R·C1). The corner holds within 2.3 % up to ±10 mV of input offset
-at code 42 at every corner; at 13 mV it starts to rise, and at 20 mV it is 32 to 50 kHz. At code 0
-the corner does not move over the whole 20 mV.
+The high-pass corner is set by R, C1 and the Miller gain as long as the Miller amplifiers stay
+linear. A large input offset leaves a large correction at X, and a Miller amplifier that clips
+loses its stage's multiplied capacitance. With a loop gain of about 25 and a Miller gain of 70
+the correction for 20 mV at code 42 is about 9 mV at the coarse stage's X, and its Miller
+outputs stay at least 0.22 V from either rail. Over -20 to +20 mV of differential input offset
+the corner moves by at most 1.9 % at every corner and code (``make tracking-range`` of
+2026-12-24, offset loop extracted). The range is stated for the nominal die. Over 10 mismatch
+samples at slow_cold with +20 mV at code 42 (schematic), the Miller outputs keep at least
+0.127 V from the rails, and one sample takes an output device to the edge of saturation, so
+20 mV is about the limit of the tracking range there.
+
+With 20 mV of input offset the channel's bandwidth at code 42 reads 18.4 MHz at slow_cold
+(channel_ac in the whole run of 2026-12-24), below the 20 MHz that the specification sets at
+0 mV. The coarse stage at 21 dB carries the offset as DC current through its followers, and one
+of them runs short of bias at slow_cold (see the design notes). The bandwidth row holds with no
+offset.
 
 .. image:: tracking_range.png
 
@@ -240,6 +285,6 @@ Layout
 ------
 
 The offset loop (``offset_loop``, both Miller amplifiers, C1, R and its bypass, the Gm pair and
-its fold) is drawn in 43,240 um² and passes the kit's DRC and LVS. Both stages use this cell.
+its fold) is drawn in 67,157 um² and passes the kit's DRC and LVS. Both stages use this cell.
 
 .. image:: offset_loop_layout.png

@@ -72,6 +72,129 @@ Values moved from the plan
      - Their on-resistance and the op-amp's input capacitance set a pole in the V-I loop, and
        the coarse ones added noise at code 42.
 
+Offset loops over ±20 mV
+------------------------
+
+The first cut tracked only part of the envelope that the specification itself uses. A stage of
+gain G needs X = G·Vos/(1+L0) to cancel an input offset Vos, and with L0 = Gm·R1·Abuf of 11.8 at
+slow_cold the coarse stage at 21 dB needed 17 mV at X for 20 mV of offset. With a Miller gain of
+88 its outputs sat at the rails, the stage's corner moved out to about 570 kHz, and the
+channel's corner at code 42 read 32 to 50 kHz. The restore was slow as well: its time constant
+is the Miller amplifier's closed-loop pole at high gain plus the bypass term R_byp·C/(1+L0),
+1.05 + 0.88 us at slow_cold, so a step from code 21 to 20 never settled there (design review F8
+to F12).
+
+The loop was widened within the technique's numbers. L0 went to about 25, so the coarse X is
+8.7 mV at 20 mV of offset, and the Miller gain to 70, which puts the Miller outputs 0.61 V
+apart, inside the 0.86 V that 0.1 V of room to each rail leaves at slow_cold. The sense string
+went to 2.4 Mohm to hold the corner, since R·(Cx + C1·(1+A))/(1+L0) sets it and rhigh costs
+less area than cmim. The restore's two terms were each cut by about half. The Miller first stage
+runs at twice the current at the same compensation, so its pole at high gain rose from 153 to
+307 kHz, and the bypass is R/240. A 4 pF load on X lowers C1/(C1+Cx), the feedback that C1
+closes around the amplifier near its crossover, from 0.67 to about 0.4, which is what lets the
+first stage run faster without losing the low-gain margin. Half-size dummies, driven in antiphase
+from an inverter of loop_bypass, take back the bypass switches' channel charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (model bench, slow_cold)
+     - first cut
+     - now
+     - note
+   * - Gm (mS), L0
+     - 1.53, 11.9
+     - 3.08, 24.0
+     - Gm tail 225 to 500 uA, pair 250u to 560u at l=0.5u
+   * - Miller gain, high and low
+     - 87.6, 1.22
+     - 69.7, 1.21
+     - Rg 3.6u to 4.8u
+   * - R (Mohm), bypass (kohm)
+     - 1.45, 23.1
+     - 3.46, 14.7
+     - 16 segments of 101u, R/240
+   * - C1, Cx (pF)
+     - 5.51, 2.30
+     - 5.56, 7.55
+     - Cx drawn 1 to 4 pF
+   * - Miller pole at high gain (kHz)
+     - 153
+     - 307
+     - first stage 80 to 160 uA
+   * - Restore time constant (us)
+     - 1.04 + 0.88
+     - 0.52 + 0.24
+     - the plan's budget is 0.87 us
+   * - Channel corner, code 42 (kHz)
+     - 4.46
+     - 4.57
+     - 7.70 at typical, 13.8 at fast_hot
+
+These are the figures of ``signoff sim signoff/lulvga.toml model --schematic`` of 2026-12-23, both
+cells on their schematics. The first cut's column is the same bench on the schematic of commit
+053642c. With the offset loop extracted from its layout as drawn now, ``make model-records`` of
+2026-12-24 gives at slow_cold L0 = 23.2, a Miller gain of 69.1, a Miller pole of 313 kHz and a
+channel corner of 4.57 kHz at code 42 (section Model).
+
+Each stage now has its own pair of control lines (miller_low_c and loop_bypass_c,
+miller_low_f and loop_bypass_f). Every change of the decoded setting holds both Miller
+amplifiers at low gain for 4 clocks, as the specification asks, and the two restores then start
+together, 100 clocks for the coarse stage and 160 for the fine stage. The fine stage's restore
+outlasts the coarse stage's by 3 us, so whatever the coarse stage leaves when its bypass opens is
+absorbed by a stage that is still restoring, instead of reaching the output at the fine stage's
+full gain. A plan that held the coarse stage in tracking on a fine-only step was reviewed and
+dropped, because the specification holds both amplifiers at low gain after each change (design
+review R1).
+
+The other blocks moved too. The return sinks need their fold node 40 mV higher to keep 50 mV
+past their vdss at slow_cold with 20 mV of offset, and the common-gate injectors then run at
+3 uA/um (about 60 uA) so that their own vdss stays under their Vds at the signal trough. The
+CMFB amplifier's tail, which the levels bench found 11 mV short of saturation at fast_hot with
+no offset at all, now mirrors a level of its own at W/L 8. The Miller amplifiers' mirror loads
+went from 24u/6u to 96u/6u, so the input pair keeps its Vsd at fast_hot.
+
+**Attempts on the way.** Each was run with ``signoff sim --schematic`` on 2026-12-23.
+
+1. L0 = 22 with A = 75 and R = 2 Mohm: at slow_cold the restore time constant was 0.82 us and 21
+   to 20 settled in 3.24 us (still with one pair of lines), but with 20 mV at code 42 the Miller
+   outputs came within 0.18 V of the rails, and the output devices kept only 50 to 51 mV past
+   their vdss. A = 70 and L0 = 25 gave the present margins.
+2. Mirror loads shortened to 48u/3u for the pair's headroom at fast_hot: the Miller margin fell
+   from 58 to 35.6 degrees at fast_hot and the crossover doubled. Above the mirror pole only half
+   of the pair's current reaches the output, and the long loads' slow mirror halves the gain
+   near the crossover while leaving the pole at high gain, which sets the restore, alone. The
+   loads stay 6 um long and got wider instead (61 to 66 degrees).
+3. The fold node raised for the return sinks, with the injectors unchanged: HD3 at fast_hot and
+   code 0 went from -56.6 to -47.3 dBc, because the injectors (vdss 0.26 V at 170 uA) reached the
+   edge of saturation at the signal trough. Putting the fold node back restored -54.2 dBc but
+   failed the sinks; injectors twice as wide restored -56.5 dBc but cost 0.3 MHz of bandwidth at
+   slow_cold through their drain capacitance. The injectors at lower current density keep both
+   (-55.0 dBc at fast_hot, code 0).
+
+**The bandwidth row moved by its reference.** With the new cell the bandwidth at slow_cold and
+code 42 read 21.6 MHz against 23.1 MHz before, although the absolute gain at 20 MHz was the same
+(38.99 and 39.06 dB). The channel bench takes the -3 dB point against the gain at 1 MHz. Above
+the Miller amplifier's closed-loop pole, X sees only Cx + C1, so the loop still has a corner near
+(1+L0)/(2π·R·(Cx + C1)), 330 kHz with 1 Mohm and 138 kHz with 2.4 Mohm, and with 1 Mohm it took
+0.4 dB off the 1 MHz reference. The earlier 23 MHz was flattered by that depressed reference; the
+present figure is the truer one.
+
+**Noise.** The loop's X-referred noise is injected through Gm, which doubled, so the input noise
+at 1 MHz and code 42 went from 24.9 to 30.6 nV/rtHz at typical (27.1 at slow_cold, 33.3 at
+fast_hot, schematic). The coarse loop's Miller input pairs now give the most (four devices of
+8.5 nV/rtHz each, input-referred), then the coarse V-I op-amps' input pairs and the Gm pair.
+Twice the Miller first-stage current again would cost about 0.8 mW and still leave fast_hot
+above 25 nV/rtHz, so the stretch row stays missed, with its figure in signoff/pending.
+
+**Mismatch.** The rows over ±20 mV are nominal. Over 10 mismatch samples at slow_cold with
++20 mV at code 42 (a scratch configuration with the levels rows sampled, schematic), the Miller
+outputs keep at least 0.127 V from the rails, and in one sample the coarse output PMOS sits at
+the edge of saturation (0.1 mV short of its vdss). The residual offset over its 20 samples at
+typical is 1.91 mV on the schematic, against 3.21 mV with the first cut extracted (whole run of
+053642c).
+
 Settling
 --------
 
@@ -95,109 +218,91 @@ constants. Its output just before the step then stands for that code's operating
 the other step's target, and the bench prints its drift over the 5 us before the step
 (hold_drift_code5_mv, hold_drift_code35_mv).
 
-From ``signoff sim signoff/lulvga.toml settling --corner typical`` of 2026-12-23, with the
-offset loop extracted from its layout and the quieter V-I op-amp, at typical and its five
-mismatch samples, with the first restore window of 6 us (figures in us and mV):
+The bench's pair is a parameter, so the same bench runs the specification's 5 to 35 step
+(bench settling), the rows' pairs 21 to 20 and 0 to 42 (benches settling_21_20 and settling_0_42,
+each with its way back), and the model's slowest pairs (make settling-slowest-pairs). The two
+step runs of a corner are independent, so the bench runs them side by side, one ngspice each.
+From the whole run of 2026-12-24 (.ci/run on a clean clone of commit 5a10ffe), offset loop
+extracted from its layout, settling times in us to the 10 mV band:
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
-   * - Run
-     - settle up
-     - settle down
-     - drift up
-     - drift down
-     - end error up
-     - end error down
-   * - typical
-     - 3.79
-     - 1.48
-     - 0.10
-     - 0.04
-     - -2.36
-     - 1.04
-   * - sample 1
-     - 4.00
-     - 1.39
-     - 0.39
-     - 0.02
-     - -3.10
-     - 1.08
-   * - sample 2
-     - 3.66
-     - 1.53
-     - 0.14
-     - 0.03
-     - -1.94
+   * - Step
+     - typical
+     - slow_cold
+     - fast_hot
+     - end error, worst (mV)
+     - drift, worst (mV)
+     - limit
+   * - 5 to 35
+     - 0.77
      - 1.03
-   * - sample 3
-     - 3.87
-     - 1.48
-     - 0.24
-     - 0.06
-     - -2.78
-     - 0.99
-   * - sample 4
-     - 3.44
-     - 1.54
-     - -0.25
-     - 0.05
-     - -1.79
-     - 1.08
-   * - sample 5
-     - 3.82
-     - 1.57
-     - 0.15
+     - 0.57
+     - 0.27
      - 0.07
-     - -2.64
-     - 1.02
+     - 10
+   * - 35 to 5
+     - 0.33
+     - 0.69
+     - 0.31
+     - 0.06
+     - 0.02
+     - 10
+   * - 21 to 20
+     - 0.66
+     - 2.92
+     - 0.42
+     - 0.36
+     - 0.12
+     - 10
+   * - 20 to 21
+     - 0.40
+     - 0.58
+     - 0.29
+     - 0.05
+     - 0.01
+     - 10
+   * - 0 to 42
+     - 1.99
+     - 3.17
+     - 0.68
+     - 0.60
+     - 0.15
+     - 10
+   * - 42 to 0
+     - 0.48
+     - 0.92
+     - 0.33
+     - 0.03
+     - 0.01
+     - 10
 
-settling_typical and settling_mismatch are met with at least 6 us to spare. After the up step
-the output peaks at 516 to 539 mV within the first microsecond in every run, is back within the
-10 mV band after 3.4 to 4.0 us, and after the restore window stays between -3.3 and +6.3 mV. No
-log shows the transient fallback. On the schematic (before the layout) the same runs gave 1.34
-to 3.97 us.
+Five mismatch samples at typical settle 5 to 35 within 0.73 to 0.80 us. No log shows the
+transient fallback. The same steps on the schematic (``signoff sim ... --schematic`` of
+2026-12-23) differ by at most 0.01 us. We read the schematic's waveforms of 0 to 42 at slow_cold
+and fast_hot and of 21 to 20 at slow_cold: neither Miller output clips, the output overshoots
+once (about 18 mV at 2 us after 21 to 20 at slow_cold) and decays smoothly, and the only event
+after the windows is a step of about 1.5 mV at slow_cold when the coarse bypass opens 5.3 us
+after the change. In the extracted run we read 0 to 42 and 21 to 20 at slow_cold and 0 to 42 at
+fast_hot (output, both loops' X and Y, the four control lines). The windows open and close where
+the sequencer's table puts them, and after the fine stage's restore the output stays within 0.6 mV
+of its final value. In
+0 to 42 at slow_cold the fine stage's Miller output, heading from 0 to its point of 0.29 V,
+overshoots in the restore window and flattens at 0.73 V differential 1.3 us after the step. There
+its gain falls, X follows the bypass at once, and the output drops by 27 mV within 40 ns toward
+its point; it settles at 3.17 us, as on the schematic.
 
-**Settling at slow_cold missed, and the restore window went to 8 us.** In the whole run of
-2026-12-23 (CI, extracted core) the up step at slow_cold read 19.9 us, against 3.79 us at
-typical and 2.16 us at fast_hot. The output was within 10 mV of its operating point by the end
-of the 6 us restore window, but the fine stage's Y was still moving there (0.86 V 4 us after the
-step, 0.67 V at 6 us). When the bypass opened, the output moved from +0.8 to -5.5 mV, about
-12 mV below its operating point, and returned only with the tracking time constant, which is
-about 60 us at slow_cold, so it entered the band for good 19.9 us after the step. The window is
-now 160 clock cycles (8 us), which still ends inside the 10 us that the specification allows,
-and the settling bench steps at 12.025 us so that the longer reset sequence has finished. With
-8 us, ``signoff sim`` of the bench (2026-12-23, extracted core, one run each) gives 5.08 us at
-slow_cold with an end error of -4.0 mV, and 3.79 us at typical with -0.33 mV, against -2.36 mV
-with the 6 us window. The whole run's figures are in the README.
+**The first cut.** Its restore window was first 6 us, and the up step at slow_cold read 19.9 us:
+the fine stage's Miller output was still moving when the bypass opened, and the residue returned
+only at the tracking rate. An 8 us window settled the 30 dB step in 5.08 us at slow_cold, with
+the coarse loop clipped at code 35 so that only the fine stage restored, and left 21 to 20
+unsettled there (11.8 mV after 22 us; restores of 9.5 us and low-gain windows of 1 and 2 clocks
+did not mend it). Design review F8 and F10 to F12 keep these cases; the cause and the fix are in
+the section above.
 
-**Why the end points differ from the operating point.** With the first 6 us window the
-restore ended before the fine stage's restore had finished. After the up step the fine stage's X enters the restore at
-about 17 mV, beyond its Miller amplifier's range, so the Miller outputs run to the rails for
-the first 2 us. In both steps the restore then decays with a time constant of 1.1 to 1.7 us
-at code 35 and 1.8 to 2.4 us at code 5 (fitted to the fine stage's Y from 13.5 to 16.2 us,
-typical and the five samples), against the 0.6 us of the plan. At the end of the 6 us window
-the fine stage's Y is still 8 to 52 mV from its operating point, and the output 0.6 to 2.5 mV
-below it after the up step and 0.7 to 0.9 mV above it after the step back. When the bypass
-opens, the current that C1 still draws has to pass the 1 Mohm sense resistors, so X steps
-with the residue (64 to 283 uV in the fine stage, with the residue's sign). The coarse
-stage's X, which carries little residue, steps by -29 to +80 uV, the bypass switches'
-charge. From there the fine stage
-tracks with its time constant of about 25 us, so 16 us later, at the end of the judged
-window, its X is still 69 to 414 uV from its operating point and the output 0.7 to 3.7 mV
-from it. The coarse stage at code 35 has its Miller outputs at the rails (X of 10.6 to 18.9
-mV over the samples), so it is a plain RC loop with a corner near 570 kHz: it recovers from
-its kick within about 2 us, overshoots, and then creeps back as its clipped Miller output
-stage recovers. That creep is the drift of -0.18 mV at fast_hot, where the fine stage had
-finished its restore. The gain switches act before the restore begins, so their charge is
-restored with the rest.
-
-The same clipping means that the up step with 20 mV of input offset never exercises the
-coarse stage's tracking mode; only the step back to code 5, where the coarse stage's X is
-0.8 to 1.4 mV and its Y 29 to 125 mV, does.
-
-**Recorded runs** (typical, not in CI). ``make settling-offsets`` runs the bench with 0 and
+**Recorded runs of the first cut** (typical, not in CI). ``make settling-offsets`` runs the bench with 0 and
 5 mV of input offset, and ``make settling-long-window`` builds the sequencer with a low-gain
 window of 40 cycles (2 us) in place of 4 into its own build folder and steps 2 us later than
 the bench. Runs of 2026-12-23 with the first 6 us restore window, the extracted-core rows with
@@ -267,37 +372,113 @@ Sequencer
 
 The sequencer registers the code on the bench clock, clamps it at 42 and decodes it into
 coarse_hi and the one-hot fine_sel[21:0]. A new code reaches the switches two clocks after it
-is applied, because it passes the code register and then the output flip-flops. When the
-decoded setting changes, miller_low is asserted for FAST_CYCLES clocks (4, or 200 ns at
-20 MHz) and then loop_bypass for RESTORE_CYCLES clocks (160, or 8 us). A change inside either
-window starts the sequence over. Reset enters the low-gain window, so the sequence also runs
-once after power-up. Codes 43 to 63 decode as 42, so a step from 50 to 63 starts nothing.
+is applied, because it passes the code register and then the output flip-flops. Each stage's
+offset loop has its own pair of lines: miller_low_c and loop_bypass_c for the coarse stage,
+miller_low_f and loop_bypass_f for the fine stage. Reset and every change of the decoded
+setting, whether of the coarse stage, the fine stage or both, start the sequences of both stages
+on the same clock. The specification requires both Miller amplifiers at low gain after each change, so a
+change of the fine tap alone also runs the coarse sequence.
 
-The self-checking testbench (bench sequencer_tb, tests/sequencer_check_tb.sv) compares all 25
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 20 28
+
+   * - Window
+     - Lines asserted
+     - Parameter
+     - Length at 20 MHz
+   * - Low gain
+     - miller_low_c, miller_low_f
+     - FAST_CYCLES
+     - 4 clocks, 200 ns
+   * - Coarse restore
+     - loop_bypass_c
+     - RESTORE_COARSE_CYCLES
+     - 100 clocks, 5 us
+   * - Fine restore
+     - loop_bypass_f
+     - RESTORE_FINE_CYCLES
+     - 160 clocks, 8 us
+
+Both restores start on the clock after the low-gain window, so the fine restore ends 60 clocks
+after the coarse one. A change inside any window, the fine-only end of the fine restore
+included, starts both sequences over. Reset enters the low-gain window, so the sequences also
+run once after power-up. Codes 43 to 63 decode as 42, so a step from 50 to 63 starts nothing.
+
+The low-gain window has one counter, and each restore has a counter of its own that is loaded
+when the low-gain window ends. Every output is a flip-flop. Synthesis would merge the two
+identical miller_low flip-flops into one, so their block carries a keep attribute, and the
+flow's netlist holds 56 flip-flops. A generate block stops elaboration with $fatal unless
+RESTORE_FINE_CYCLES > RESTORE_COARSE_CYCLES > 0 and FAST_CYCLES > 0. Icarus and Yosys with
+read_slang, the latter with and without the flow's slang options, each stopped with that message
+on RESTORE_COARSE_CYCLES of 0, 160 and 170, FAST_CYCLES of 0 and RESTORE_FINE_CYCLES of 50, and
+each built the defaults.
+
+The d_cosim wrapper has one 27-bit output vector, coarse_hi first, then fine_sel[21:0] and the
+four loop lines in the order of the table above. benches/sequencer_drive.spice bridges it and
+buffers each line with an sg13g2_buf_1, and its three subcircuits end their ports with
+miller_low_c loop_bypass_c miller_low_f loop_bypass_f. The static switch levels hold the four
+lines low. The model reads the three windows from the RTL and runs each stage's restore for
+its own length.
+
+The channel cell still has one pair of loop lines, so no channel bench (settling, power,
+power_up and the benches on the static levels) and no model bench has run with this sequencer.
+Every settling figure in these notes comes from the sequencer with one 8 us restore for both
+stages. A scratch ngspice deck with the sequencer_drive subcircuit alone (d_cosim and the kit
+buffers on typical models, no channel; code 0 to 37 at 12 us, then 37 to 40 at 30 us) gave a
+low-gain window of 200 ns, a coarse restore of 5.0 us and a fine restore of 8.0 us at the
+buffers' outputs, and the step from 37 to 40, a fine-only change, ran both stages' sequences.
+
+The self-checking testbench (bench sequencer_tb, tests/sequencer_check_tb.sv) compares all 27
 output bits at every clock with a cycle model written in the testbench. The model keeps the
 code taken at the last clock and the number of clocks since the switches last changed, and
-gives the switch word of the setting and both window flags from these two. It takes FAST_CYCLES
-and RESTORE_CYCLES from the design. The testbench first steps through all 4096 ordered code
-pairs, each from a settled state at its first code, holding the second code for the whole
-sequence and three idle clocks. The codes follow a de Bruijn sequence, so every pair ends where
-the next one starts. It then brings in a third code at every clock of both windows and at the
-first idle clock, in six runs that cover a new setting (0, then 42), the coarse boundary (20,
-then 21), a return to the first code (21, 30, 21), a second code that decodes as the first (50,
-then 63), and a reset asserted at that clock and released at code 37. A check is one ordered
-code pair run through in this way, and a failure is one clock compare that differs in any bit.
+gives the switch word of the setting and the four loop lines from these two. It takes
+FAST_CYCLES, RESTORE_COARSE_CYCLES and RESTORE_FINE_CYCLES from the design. The testbench first
+steps through all 4096 ordered code pairs, each from a settled state at its first code, holding
+the second code for the whole sequence and three idle clocks. The codes follow a de Bruijn
+sequence, so every pair ends where the next one starts. It then brings in a third code at every
+clock of all windows and at the first idle clock, in nine runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Codes
+     - What the run covers
+   * - 63, 0, then 42
+     - a new setting
+   * - 42, 5, then 50
+     - a third code above 42 that decodes as the first
+   * - 50, 20, then 21
+     - the coarse boundary
+   * - 21, 30, then 21
+     - a return to the first code
+   * - 21, 45, reset, release at 37
+     - a reset asserted at that clock
+   * - 37, 50, then 63
+     - a third code that decodes as the second
+   * - 20, 19, then 40
+     - a fine-only change, then a change of both stages
+   * - 20, 21, then 22
+     - the coarse boundary, then a fine-only change
+   * - 22, 30, then 20
+     - a fine-only change, then a step back across the boundary
+
+A check is one ordered code pair run through in this way, and a failure is one clock compare
+that differs in any bit.
 
 The reset test (bench reset_test, tests/sequencer_reset_tb.sv) starts with every input
 unknown and the clock stopped. Reset is asserted at 10 ns and held for three clocks with the
 code still unknown, then released at code 0, and the code then steps to 37. Every output bit
-is sampled just after reset is asserted and at every falling edge until both windows have
-been closed for four clocks, once for the reset sequence and once for the step. The test
+is sampled just after reset is asserted and at every falling edge until all four loop lines
+have been low for four clocks, once for the reset sequence and once for the step. The test
 prints the number of unknown bits and exits non-zero on any of them, or when a sequence does
-not end within its length and eight clocks.
+not end within FAST_CYCLES + RESTORE_FINE_CYCLES + 8 clocks.
 
 Both benches compile the RTL from source with Icarus into their run folder
-(scripts/icarus_bench.sh), and a failed compile or run gives a non-zero exit. From ``signoff
-sim signoff/lulvga.toml sequencer_tb reset_test --corner typical`` of 2026-12-23 (about 7 s
-in all):
+(scripts/icarus_bench.sh), and a failed compile or run gives a non-zero exit. From ``make
+sequencer-tb reset-test`` of 2026-12-23 on the sequencer with four loop lines (about 10 s in
+all):
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +498,7 @@ in all):
      - sequencer_checks, at least 4096
    * - sequencer_tb
      - compares
-     - 932,364
+     - 1,083,836
      - none
    * - reset_test
      - unknown_outputs
@@ -328,25 +509,41 @@ in all):
      - 340
      - none
 
-The planted logic fault (tests/faults/restore_count.patch) loads the restore count with
-RESTORE_CYCLES in place of RESTORE_CYCLES - 1, so loop_bypass stays asserted for 161 clocks.
-signoff's faults check plants it in a copy and runs the sequencer_failures row there. We ran
-that check (``signoff run --only spec,faults``) on a scratch configuration that held only the
-two logic benches and this fault, and sequencer_tb printed failures = 4566, so the fault was
-caught. In the whole run of 2026-12-23 (.ci/run on a clean clone of commit 053642c) signoff's
-faults check caught it with the same 4566 failures, and caught coarse_centre_width by
-gain_step_max (6.56 to 6.57 dB at the three corners) and miller_compensation by
-miller_stability (1.1 to 4.1 degrees).
+The planted logic fault (tests/faults/restore_count.patch) loads the fine restore count with
+RESTORE_FINE_CYCLES in place of RESTORE_FINE_CYCLES - 1, so loop_bypass_f stays asserted for
+161 clocks and the coarse lines are unchanged. signoff's faults check plants it in a copy and
+runs the sequencer_failures row there. We applied it with ``patch -p1`` to a copy of the
+worktree and ran the testbench there: it printed checks = 4096 and failures = 5230, so the
+fault is caught. signoff's faults check itself has not run on this patch yet.
 
-Other slips were tried by hand on copies of the RTL outside the project, and were all caught. A
-fine-tap compare off by one (code 21 selecting tap 21 with the coarse stage on) gave 65,798
-failures, a clamp at 43 gave 14,132, and a change in the restore window that did not restart
-the sequence gave 56,600. The last one was first seen in the runs with a third code, since a
-step from a settled state never meets a window. Without the reset of fine_sel the reset test
-counted 88 unknown bits, and without the reset of the code register it counted 23.
+Other slips were tried by hand on copies of the RTL outside the project, and were all caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Slip
+     - Caught with
+   * - fine restore count loaded with the coarse count
+     - 328,440 failures
+   * - coarse restore count off by one (101 clocks)
+     - 5,710 failures
+   * - a change that does not clear loop_bypass_f
+     - 4,438 failures
+   * - loop_bypass_f not reset
+     - 4 unknown bits in the reset test
+
+The third was caught only by the runs with a third code, since a step from a settled state
+never meets a window. On the sequencer with one pair of lines, a fine-tap compare off by one
+gave 65,798 failures, a clamp at 43 gave 14,132 and a change in the restore window that did
+not restart the sequence gave 56,600, and the reset test counted 88 unknown bits without the
+reset of fine_sel and 23 without the reset of the code register. These were not repeated on
+the present RTL.
 
 The older pytest bench (tests/sequencer_tb.sv with tests/test_sequencer.py, in ``make test``)
-still checks the sequencer against the decode table of the Python package.
+still checks the sequencer against the decode table of the Python package, and checks the run
+lengths of the four loop lines after reset, after a fine-only step, and after changes in the
+low-gain window, in the restore of both stages and in the fine-only end of the fine restore.
 
 Crossings
 ---------
@@ -403,66 +600,71 @@ mending.
 Tracking range
 --------------
 
-``make tracking-range`` takes the channel's operating point and its response with a
-differential offset of 0 to 20 mV at the input, at codes 0 and 42 and at each corner, and prints
-each stage's X and Miller outputs. Run of 2026-12-23, extracted offset loop and 10 Gohm node
-shunt (records/records.toml, bench tracking_range); every operating point converged without the
-transient fallback. At code 0 the coarse stage's X stays below 1.6 mV at every offset, and the
-corner does not move (7.51, 4.47 and 13.69 kHz). At code 42:
+``make tracking-range`` takes the channel's operating point and its response with a differential
+input offset of -20 to +20 mV, at codes 0 and 42 and at each corner, and prints each stage's X and
+Miller outputs (records/records.toml, bench tracking_range). Run of 2026-12-24 with the offset
+loop extracted from its layout as drawn now; every operating point converged without the
+transient fallback. The corner in kHz:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Input offset
-     - typical corner (kHz)
-     - coarse X (mV)
-     - slow_cold corner
-     - coarse X
-     - fast_hot corner
-     - coarse X
-   * - 0 mV
-     - 7.49
-     - 0.0
-     - 4.46
-     - 0.0
-     - 13.66
-     - 0.0
-   * - 5 mV
-     - 7.51
-     - 4.0
-     - 4.46
-     - 4.2
-     - 13.71
-     - 3.7
-   * - 10 mV
-     - 7.62
-     - 8.0
-     - 4.53
-     - 8.5
-     - 13.97
-     - 7.4
-   * - 13 mV
-     - 8.60
-     - 10.4
-     - 6.18
-     - 11.1
-     - 14.83
-     - 9.7
-   * - 20 mV
-     - 32.5
-     - 16.0
-     - 50.4
-     - 17.1
-     - 37.2
-     - 14.9
+     - typical, code 0
+     - typical, code 42
+     - slow_cold, code 0
+     - slow_cold, code 42
+     - fast_hot, code 0
+     - fast_hot, code 42
+     - coarse X at code 42, slow_cold
+   * - -20 mV
+     - 7.81
+     - 7.80
+     - 4.58
+     - 4.49
+     - 14.26
+     - 14.32
+     - -9.2 mV
+   * - -10 mV
+     - 7.81
+     - 7.79
+     - 4.58
+     - 4.55
+     - 14.26
+     - 14.25
+     -
+   * - 0
+     - 7.81
+     - 7.79
+     - 4.58
+     - 4.57
+     - 14.26
+     - 14.23
+     - 0
+   * - +10 mV
+     - 7.81
+     - 7.79
+     - 4.58
+     - 4.55
+     - 14.26
+     - 14.25
+     -
+   * - +20 mV
+     - 7.81
+     - 7.80
+     - 4.58
+     - 4.49
+     - 14.26
+     - 14.32
+     - 9.2 mV
 
-Up to 10 mV of input offset both Miller amplifiers stay linear at every corner and the corner
-moves by at most 2.3 %. At 13 mV the low Miller output of each stage comes within 0.08 to
-0.36 V of ground and the corner starts to rise. At 20 mV the low outputs sit 0.03 to 0.09 V
-above ground at typical and slow_cold, and the corner of 32 to 50 kHz is outside the 4 to
-20 kHz of the specification. The datasheet can therefore state a tracking range of ±10 mV of
-input offset at code 42, the ±8 mV at X of the plan with margin.
+Over ±20 mV the corner moves by at most 1.9 % (slow_cold, code 42; 0.6 % at fast_hot), and the
+two signs agree to 0.01 kHz. At 20 mV and code 42 the coarse stage's X is 8.3, 9.2 and 7.6 mV at
+typical, slow_cold and fast_hot, and its Miller outputs sit at 0.225 and 0.860 V at slow_cold,
+0.22 V from either rail. The first redraw gave the same figures to 0.1 kHz. The first cut, whose
+records are in the design review (F9), reached 32 to 50 kHz at 20 mV. The range against mismatch
+is in the section Offset loops over ±20 mV.
 
 Design failures
 ---------------
@@ -627,110 +829,104 @@ fast_hot, and in five mismatch samples at typical and at fast_hot: the Miller ou
 least 0.24 V from either rail and the output offset is at most 7.3 mV. The power_up rows of the project's
 own configuration hold this at every whole run.
 
+**The levels bench judged diodes and misread two netlists.** Its first runs judged every
+diode-connected device against 50 mV past vdss, which a diode cannot fail in a meaningful way
+(the core's sink-level diode and the loop's lift diode read 37 mV at fast_hot). On the schematic
+it stopped because signoff's netlist repeats the miller_amp cell unchanged, and on the redrawn
+layout it judged the lift diode, which the extraction writes with drain and source the other way
+round. Diodes are now counted apart by their connection (a gate tied to either channel
+terminal), and a repeated cell is accepted only where its connections are the same.
+
+**Bandwidth lost in the first redrawn layout.** The first redraw put every port on an edge
+spine, which loaded outp and outn with about 95 fF each and the core nodes with 27 fF, and the
+channel's bandwidth at slow_cold and code 42 fell to 18.0 MHz. The ports went back onto their
+tracks unless they need a spine, and the bypass switches moved beside the sense strings' output
+ends (3 fF and 2 fF on those nets), which gave 21.1 MHz.
+
+**The control lines kicked the loop on the redrawn layout.** On the first redraw the loop's
+control nets (loop_bypass, miller_low, the dummies' gate open and the gain switch's gate high)
+ran beside its high-impedance nodes, and unequally between the halves: open coupled 22 fF into
+gainp and 0.2 fF into gainn, 14 fF into xp and 2.5 fF into xn, loop_bypass 15 fF into yp and 2 fF
+into yn. Every edge of these rail-to-rail lines kicked X differentially, and when the coarse
+bypass opened the channel output spiked by up to 82 mV for one 20 ns sample at slow_cold, so the
+settling benches read 5.3 us where the schematic reads 1 to 3 us (the whole run of commit
+78856bc, SIGNOFF PASS all the same). The control nets now run in a channel of their own between
+vss tracks, every device they gate has a short gate stub, and no coupling from a control net to
+a signal net exceeds 0.9 fF, with the halves within 0.15 fF. The pair 17 to 42 at slow_cold then
+settles in 3.18 and 2.07 us, as on the schematic.
+
+**A whole run failed its spec check without naming the row.** The whole run of commit 5a10ffe in
+CI ended SIGNOFF FAIL on spec after 6110 s, and the part of its output that we could read gives
+the verdict but not the row. The same commit on a clean clone here (2026-12-24) passed all 34
+rows in 4188 s of spec, and the whole run ended SIGNOFF PASS in both configurations in 4967 s.
+Its run folders show the likely cause. Most settling transients took 9 to 10 minutes, but the
+step back of mismatch sample 1 took 23.5 minutes and its bench 35 minutes in all, against a
+bench time-out of 40 minutes, and a run that can't finish fails its check; on a slower or busier
+machine that bench runs out. The bench then got its two step transients side by side, one
+ngspice each, which gives the same figures to the digit. In the next whole run (commit 9e978bd,
+stopped by hand after the settling bench) that sample's step back still took 35.8 minutes with
+the cores shared, and its bench 37.6 minutes. The settling benches' time-out is now 80 minutes;
+the slow sample's transient is the simulator's own time-step control on that die, and we found
+nothing in its log beyond the usual gmin and source stepping of its operating point.
+
 Levels
 ------
 
-``make levels`` prints the operating point of each node of the level plan at code 42 with the
-Miller outputs free, and its margin to the bound that binds (negative where the bound is
-broken). Run on 2026-12-23 with the offset loop extracted from its layout, both stages alike to
-within 10 mV.
+The levels bench (lulvga/levels_bench.py) flattens the channel down to the kit's MOS devices,
+the offset loop's from its extracted layout, and reads each device's vds and vdss from PSP at one
+operating point. It leaves out, by their connections, devices gated by a control port or by an
+inverter on one, devices gated by a rail, dummies and diode-connected devices (a diode cannot
+leave saturation, and the extraction writes some with drain and source the other way round), and
+by name the bias cell's start-up, which is off or in triode once the bias runs (bias_startup
+covers it). It judges the other devices, the bias cell's mirrors included, and the Miller
+outputs' distance to either rail. Its rows, levels_saturation (vds at least 50 mV past vdss) and
+levels_miller_room (at least 0.1 V), are judged at codes 0, 21 and 42 with -20 and +20 mV of
+input offset. From the whole run of 2026-12-24 (.ci/run on a clean clone of commit 5a10ffe),
+offset loop extracted (920 devices judged, 241 left out), figures in V:
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 10 10 10 10 10 16
+   :widths: 34 22 22 22
 
-   * - Node (coarse stage)
-     - typical (V)
-     - margin
-     - slow_cold (V)
-     - margin
-     - fast_hot (V)
-     - margin
-     - Bound
-   * - Stage input, sense tap
-     - 0.291
-     - 0.141
-     - 0.291
-     - 0.141
-     - 0.291
-     - 0.141
-     - follower sink 0.15 V
-   * - Op-amp input, high side
-     - 0.290
-     - 0.260
-     - 0.290
-     - 0.140
-     - 0.290
-     - 0.380
-     - Vin + 0.65 V to the supply
-   * - Follower gate
-     - 0.602
-     - 0.478
-     - 0.672
-     - 0.288
-     - 0.543
-     - 0.657
-     - supply - 0.12 V
-   * - Core node, high side
-     - 0.704
-     - 0.346
-     - 0.771
-     - 0.159
-     - 0.664
-     - 0.506
-     - top PMOS 0.15 V
-   * - Core node, low side
-     - 0.704
-     - 0.304
-     - 0.771
-     - 0.371
-     - 0.664
-     - 0.264
-     - injector 0.4 V
-   * - Fold node
-     - 0.202
-     - 0.130
-     - 0.164
-     - 0.232
-     - 0.246
-     - 0.032
-     - Gm pair Vsd 0.45 V
-   * - Buffer output, X
-     - 0.293
-     - 0.143
-     - 0.301
-     - 0.151
-     - 0.295
-     - 0.145
-     - buffer sink 0.15 V
-   * - Miller output, low side
-     - 0.603
-     - 0.103
-     - 0.548
-     - 0.048
-     - 0.666
-     - 0.166
-     - rest - 0.4 V, 0.1 V from ground
-   * - Miller output, high side
-     - 0.603
-     - 0.097
-     - 0.548
-     - 0.032
-     - 0.666
-     - 0.154
-     - rest + 0.4 V, 0.1 V from the supply
+   * - Figure, worst of the codes and both signs
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Saturation margin, code 0
+     - 0.089
+     - 0.083
+     - 0.074
+   * - Saturation margin, codes 21 and 42
+     - 0.075
+     - 0.066
+     - 0.058
+   * - Miller outputs from the rails, code 0
+     - 0.572
+     - 0.509
+     - 0.626
+   * - Miller outputs from the rails, codes 21 and 42
+     - 0.311
+     - 0.220
+     - 0.394
 
-The Gm pair's tail sits at 0.782, 0.846 and 0.728 V. Every margin is positive at every corner.
-The thinnest are the fold node at fast_hot (32 mV to the Gm pair's Vsd bound, and still about
-60 mV above the return sinks' Vdsat) and the Miller output at slow_cold, which rests 8 mV above
-vdd/2, so the planned ±0.4 V swing keeps 32 mV to the 0.1 V bound on the high side. The Miller
-input range, the output's room to 0.1 V from the nearer rail over the measured gain (88, 88
-and 86), is ±11.3, ±9.9 and ±12.9 mV at X against the ±8 mV that the plan asks. These levels
-carry the 10 Gohm node shunt of the levels bench; with 1 Gohm the Miller outputs had rested
-11 to 14 mV lower.
+The worst devices are the offset loop's return sinks at typical and slow_cold (its Gm tail at
+slow_cold and code 0) and the Miller amplifiers' input pair at fast_hot; the sign of the offset only swaps the two halves. Codes 21
+and 42 read alike, because the coarse stage at 21 dB holds the largest correction in both.
+
+The bench's first run on the first cut found, besides the clipped loops at 20 mV, the CMFB tail
+11 mV short of saturation at fast_hot with no offset and the Miller input pair's mirror side
+14 mV past its vdss there; both are mended (section Offset loops over ±20 mV). The fixed-bound
+levels deck that it replaced never judged a device against its own vdss, and its sense-tap
+margin was its own input less 0.15 V (design review F13).
 
 Noise
 -----
+
+With the offset loop redesigned for ±20 mV, the noise bench gives 30.6 nV/rtHz at 1 MHz and code 42
+at typical, 27.1 at slow_cold and 33.3 at fast_hot (signoff sim signoff/lulvga.toml noise,
+2026-12-23, offset loop extracted), against the stretch limit of 25. The loop's injected noise
+grew with its Gm (section Offset loops over ±20 mV, with its contributions from the schematic).
+The rest of this section is the first cut's, where the V-I op-amp was made quieter.
 
 The noise bench gives 24.9 nV/rtHz at 1 MHz and code 42 at typical, 22.7 at slow_cold and 26.5
 at fast_hot (signoff sim signoff/lulvga.toml noise, 2026-12-23, schematic with the extracted
@@ -891,6 +1087,14 @@ decks with the candidate op-amp in place.
 
 HD3 at slow_cold
 ----------------
+
+With the offset loop redesigned, HD3 at 0.4 Vppd out and 2 MHz reads -54.5 dBc at code 0 and
+-50.35 dBc at code 42 at slow_cold, -58.0 and -61.5 at typical and -54.9 and -57.7 at fast_hot
+(signoff sim signoff/lulvga.toml distortion, 2026-12-23, offset loop extracted), so the stretch
+row's -50 dBc is met at every corner, by 0.35 dB at slow_cold and code 42. The common-gate
+injectors now run at a third lower current density (section Offset loops over ±20 mV); we did
+not separate how much of the gain at slow_cold comes from them. The rest of this section is the
+first cut's analysis and its three attempts.
 
 At 0.4 Vppd out each core node swings ±0.116 V about its rest level, and each follower carries
 about ±13 uA of signal current on top of its sink current. HD3 reads -48.2 dBc at code 0 and
@@ -1069,7 +1273,7 @@ Every parameter comes from a block run at the corner (lulvga/model_bench.py, ben
 * ``model_stages.sp``: both stages in the channel, with their core nodes brought out to ports of
   a generated copy, at 1 MHz. An input drive gives R2 and Abuf, and a 1 A differential drive into
   each core gives R1 (the rppd load in parallel with the top sources, followers and
-  injectors, 8.4 kohm at typical for 10 kohm drawn).
+  injectors, 8.6 kohm at typical for 10 kohm drawn).
 * ``model_offset_loop.sp``: the extracted offset loop at its stage's levels, with the core nodes
   held. A DC sweep of the sense input gives Gm, the Miller gain at DC and the Miller swing, and
   at 5 kHz the current into the sense input gives R and X's capacitance in each mode. C1 and Cx
@@ -1081,8 +1285,9 @@ The bench then runs the channel bench's own deck at codes 0 and 42 and prints th
 on the high-pass corner, the row model_agreement. The parameters go to model_parameters.json in
 the run folder.
 
-From ``make model-records`` of 2026-12-23 (records/records.toml, bench model_records, offset
-loop extracted, every tap measured):
+From ``make model-records`` of 2026-12-24 (records/records.toml, bench model_records, offset
+loop extracted, every tap measured; the two stages' parameters agree to 0.1 %, the coarse
+stage's are given):
 
 .. list-table::
    :header-rows: 1
@@ -1093,45 +1298,45 @@ loop extracted, every tap measured):
      - slow_cold
      - fast_hot
    * - Gm (mS)
-     - 1.78
-     - 1.53
-     - 2.11
+     - 3.46
+     - 2.87
+     - 4.12
    * - R1 (kohm)
-     - 8.41
-     - 9.11
-     - 7.51
+     - 8.60
+     - 9.52
+     - 7.62
    * - Abuf
      - 0.843
      - 0.851
      - 0.839
    * - L0
-     - 12.6
-     - 11.8
-     - 13.3
+     - 25.1
+     - 23.2
+     - 26.3
    * - R (Mohm), bypass (kohm)
-     - 1.00, 15.6
-     - 1.45, 23.1
-     - 0.65, 10.3
+     - 2.38, 10.0
+     - 3.46, 14.7
+     - 1.56, 6.63
    * - C1, Cx (pF)
-     - 5.02, 2.69
-     - 5.52, 2.75
-     - 4.52, 2.65
+     - 5.03, 7.39
+     - 5.55, 7.86
+     - 4.52, 7.06
    * - Miller gain, high and low
-     - 88.3, 1.25
-     - 87.6, 1.22
-     - 86.1, 1.31
+     - 69.4, 1.24
+     - 69.1, 1.22
+     - 67.8, 1.28
    * - Miller closed-loop pole at high gain (kHz)
-     - 198
-     - 152
-     - 261
+     - 402
+     - 313
+     - 528
    * - Channel corner, model and transistors, code 42 (kHz)
-     - 7.47, 7.49
-     - 4.44, 4.46
-     - 13.61, 13.66
+     - 7.50, 7.79
+     - 4.37, 4.57
+     - 13.62, 14.23
    * - Corner error, worst of codes 0 and 42
-     - 0.47 %
-     - 0.69 %
-     - 0.54 %
+     - 3.9 %
+     - 4.6 %
+     - 4.5 %
    * - Gain error against the 1 dB line through code 0, worst (code 42)
      - -0.74 dB
      - -0.25 dB
@@ -1141,77 +1346,109 @@ loop extracted, every tap measured):
      - 0.989, 0.998 dB
      - 0.938, 1.000 dB
    * - Input noise at 1 MHz, code 42, model and transistors (nV/rtHz)
-     - 23.7, 24.9
-     - 21.7, 22.7
-     - 25.1, 26.5
+     - 29.8, 30.6
+     - 26.4, 27.1
+     - 32.3, 33.3
    * - Input noise, 10 kHz to 10 MHz, codes 0, 21 and 42 (uV rms)
-     - 770, 87.1, 71.4
-     - 707, 79.2, 65.2
-     - 832, 93.7, 75.7
+     - 1093, 113, 88.8
+     - 938, 96.9, 77.2
+     - 1225, 127, 97.7
    * - Settling, slowest of the 43 by 43 code pairs
-     - 3.77 us (21 to 20)
-     - 9.38 us (0 to 40)
-     - 2.36 us (21 to 20)
+     - 2.07 us (19 to 42)
+     - 3.33 us (14 to 42)
+     - 0.78 us (21 to 42)
    * - Code pairs over 8 us, over 10 us, unsettled
      - 0, 0, 0
-     - 42, 0, 0
+     - 0, 0, 0
      - 0, 0, 0
    * - Settling, 5 to 35, model and transistors (us)
-     - 1.85, 3.79
-     - 2.63, 5.08
-     - 1.34, 2.16
+     - 0.77, 0.77
+     - 2.26, 1.03
+     - 0.58, 0.57
+   * - Settling, 21 to 20, model and transistors (us)
+     - 0.34, 0.66
+     - 2.04, 2.92
+     - 0.31, 0.42
+   * - Settling, 0 to 42, model and transistors (us)
+     - 2.07, 1.99
+     - 3.33, 3.17
+     - 0.67, 0.68
 
-The transistor figures in the table are from the whole run of 2026-12-23. The gain steps of
-the model agree with the gain_steps bench to 0.01 dB. The model reads the noise about 5 % low,
-because it leaves out the cores' current sources and the buffers. model_gain.csv and
-model_settling.csv in each run folder hold the gain of every code and the 43 by 43 settling
-times.
+The transistor figures in the table are from the whole run of 2026-12-24 (commit 5a10ffe). The
+gain steps of the model agree with the gain_steps bench to 0.01 dB. The model reads the noise
+about 3 % low, because it leaves out the cores' current sources and the buffers, and the corner
+about 4 % low. model_gain.csv and model_settling.csv in each run folder hold the gain of every
+code and the 43 by 43 settling times.
 
-The settling record is a ranking, not a bound. The model reads the 5 to 35 step in 49 to 62 %
-of the transistors' time, because its stages never clip (the transistor output saturates at
-about ±0.6 V in the low-gain window), its Miller amplifiers never slew (the transistors' X takes
-the whole 200 ns window to rise), and its bypass switches do not kick X when they open. The
-Miller amplifier's closed-loop pole matters: without it the model's slowest pair at slow_cold
-was 5.6 us, and with it the restore is left unfinished at the end of the window. After the
-window the output of a step from any of codes 0 to 20 into code 40 or 42 then sits just outside
-the 10 mV band, and these 42 pairs read 9.2 to 9.4 us (into code 41 it sits just inside). At typical and fast_hot the slowest pair is the coarse stage's switch from 21 dB to
-0 dB with the fine stage from tap 0 to tap 20. Both pairs were run on transistors as recorded
-benches (``make settling-worst-pair``).
+The settling record is a ranking, not a bound. Its slowest pairs at every corner are steps into
+code 42, where the loops hold their largest correction: from the coarse stage's 0 dB codes (14
+to 20, within 1 ns of each other) at typical and slow_cold, and from codes 21 to 25 at fast_hot.
+The model never clips its
+stages and its bypass switches do not kick X; it reads the slow_cold 1 dB step across the coarse
+boundary 0.9 us faster than the transistors and the 30 dB step 1.2 us slower, so a pair's rank
+is only a guide. None of the 1,806 pairs exceeds 3.4 us at any corner.
 
-The recorded bench settling_worst_pair (``make settling-worst-pair`` of 2026-12-23, extracted
-offset loop, 20 mV input offset, both steps from the operating point) gave 4.95 us for 21 to 20
-and 1.10 us for 20 to 21 at typical. At slow_cold the step from 21 to 20 did not settle: the
-output was still 11.8 mV from its operating point 22 us after the step, so the bench stopped
-there and the step back was not run. The specification's settling row holds the 30 dB step
-only, and that step is met at every corner, but a 1 dB step across the coarse boundary is not.
+``make settling-slowest-pairs`` of 2026-12-24 ran the model's three slowest pairs of each corner
+on transistors (records/records.toml, bench settling_pair: the settling bench with its pair as
+parameters, offset loop extracted, 20 mV of input offset, each pair and its way back), settling
+times in us to the 10 mV band:
 
-The waveforms show why. The coarse stage drops from 21 dB to 0 dB, its X jumps to about 0.2 V in
-the low-gain window, and the channel's output swings by 0.4 V. The fine stage's Miller output
-clips at -0.99 V, and in the restore window it crawls back at about 0.15 V/us, so
-the fine stage's X is still 1.6 mV from its point when the bypass opens at 8.2 us. Opening the
-bypass switches then kicks X by a further -0.9 mV. The 2.5 mV left at X gives about 12 mV at the
-output, which only the tracking loop removes, with a time constant of about 56 us at slow_cold.
-Three variants of the sequencer were run on this pair at slow_cold, from scratch configurations
-that are not kept in the project:
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
 
-1. Restore window 9.5 us (RESTORE_CYCLES 190): settled in 9.80 us, with 7.4 mV left at 22 us.
-   The margin to 10 us is 0.2 us, too little to adopt.
-2. Low-gain window 2 clocks (FAST_CYCLES 2): not settled, 12.1 mV left at 22 us.
-3. Low-gain window 1 clock: not settled, 12.7 mV left at 22 us. The 30 dB step at slow_cold
-   took 4.91 us with it, against 5.08 us with 4 clocks.
+   * - Corner
+     - Pair
+     - there
+     - back
+   * - typical
+     - 14 to 42
+     - 1.99
+     - 0.66
+   * - typical
+     - 19 to 42
+     - 1.99
+     - 0.73
+   * - typical
+     - 20 to 42
+     - 1.99
+     - 0.74
+   * - slow_cold
+     - 14 to 42
+     - 3.18
+     - 1.02
+   * - slow_cold
+     - 15 to 42
+     - 3.18
+     - 1.03
+   * - slow_cold
+     - 16 to 42
+     - 3.18
+     - 1.04
+   * - fast_hot
+     - 21 to 42
+     - 0.69
+     - 0.33
+   * - fast_hot
+     - 22 to 42
+     - 0.69
+     - 0.33
+   * - fast_hot
+     - 23 to 42
+     - 0.69
+     - 0.33
 
-The model's slowest pair at slow_cold, 0 to 40, ran as the recorded bench settling_slow_pair
-(same run): 8.86 us up and 3.18 us down. Its restore does finish (0.3 mV from the point at
-8 us), but opening the bypass kicks the output by 10.5 mV at code 40, just out of the band, and
-it returns at 8.86 us. The same kick is the bump at about 8.3 us in the settling plot of the
-datasheet.
+Every pair settled, none by more than 0.6 mV of end error or 0.15 mV of drift over its last
+5 us, and no operating point used the transient fallback. The steps into code 42 take the same
+time from any code of the coarse stage's 0 dB half to within 3 ns, and the same as 0 to 42 in the
+whole run. The slowest pair run on transistors is 16 to 42 at slow_cold, 3.18 us. Only these
+pairs, 5 to 35, 21 to 20 and 0 to 42 with their ways back have run on transistors; the model
+reads some pairs faster than the transistors (21 to 20 by 0.9 us at slow_cold), so the other
+pairs rest on the model's ranking, whose slowest is 3.33 us.
 
-The low-gain window is therefore not the cause of the unsettled pair, and a longer restore helps only by the time it
-adds. A fix needs a faster restore of the fine stage after its Miller output clips, or bypass
-switches that kick X less (a dummy switch, or a bypass whose switch sits at the output end of a
-longer R_bypass), and both are in the drawn cell. We leave the design as it is, and the
-datasheet states that the 10 us settling holds for the 30 dB step and not for every code pair
-at slow_cold.
+The first cut's records, with its slowest pair at slow_cold unsettled after 22 us and the
+variants of the sequencer that did not mend it, are in design review F8 and F10 to F12; the
+cause and the fix are in the section Offset loops over ±20 mV.
 
 The planted fault coarse_centre_width draws the coarse string's centre resistor 2 um wide. On a
 patched copy, ``signoff sim signoff/lulvga.toml gain_steps --corner typical`` of 2026-12-23 gave
@@ -1290,10 +1527,10 @@ In the first run the pins were spread over all four edges. On the left and right
 Metal1 rail meets the power ring through a via stack, and the wire from the clk pin kept one
 Metal3 spacing violation against VDD through 20 iterations of the detailed router. It was
 cleared in the end, but the route step took six minutes. With the pins on the top and bottom
-edges alone, the route step took 41 s in the run below and ended after four iterations.
+edges alone, the detailed router took 24 s in the run below and ended after four iterations.
 
-From ``signoff sim signoff/lulvga.toml flow --corner typical`` of 2026-12-23 (routed layout
-with extracted wires, 100 s on one thread):
+From ``make flow`` of 2026-12-23 on the sequencer with four loop lines (into build/flow, routed
+layout with extracted wires, 67 s on one thread):
 
 .. list-table::
    :header-rows: 1
@@ -1302,27 +1539,28 @@ with extracted wires, 100 s on one thread):
    * - Figure
      - Value
    * - Cells without fill
-     - 246, of which 45 flip-flops, 32 port buffers, 17 buffers from the design repair,
+     - 305, of which 56 flip-flops, 34 port buffers, 25 buffers from the design repair,
        6 hold delay cells and 9 clock buffers
    * - Cell area without fill
-     - 4,013 um² (35 % of the 11,482 um² core)
+     - 4,993 um² (34 % of the 14,806 um² core)
    * - Die
-     - 143.8 um by 143.8 um
+     - 157.8 um by 157.8 um
    * - Route violations
      - 0 (no DRC error, no antenna net or pin)
    * - Setup slack, slow
-     - 38.284 ns
+     - 38.005 ns
    * - Hold slack, slow
-     - 0.260 ns
+     - 0.353 ns
    * - Setup slack, fast
-     - 39.298 ns
+     - 39.178 ns
    * - Hold slack, fast
-     - 0.103 ns
+     - 0.142 ns
 
-A report of the worst paths on the same 6_final.odb shows that the reset sets both worst
-figures: the recovery check of rst_n at a count flip-flop for setup at the slow corner, and the
-removal check of rst_n at a fine_sel flip-flop for hold at the fast corner. The hold figure sits
-at the flow's 0.1 ns hold margin. The flow's own final report, which times both corners in one
-session on the nominal wires, gives 38.308 ns and 0.101 ns, within 24 ps of ours. The timing
-sessions report no slew, capacitance or fanout limit (in a session by hand on that layout
-none was violated), and the flow's GDS, KLayout DRC and LVS are not run.
+miller_low_c and miller_low_f leave from two flip-flops through port buffers of their own. A
+report of the worst paths on the same 6_final.odb, in sessions set up as the flow script's,
+shows that the reset sets both worst figures: the recovery check of rst_n at the coarse_hi
+flip-flop for setup at the slow corner, and the removal check of rst_n at a code register
+flip-flop for hold at the fast corner. The flow's own final report, which times both corners
+in one session on the nominal wires, gives 38.032 ns and 0.137 ns, within 27 ps of ours. The
+timing sessions report no slew, capacitance or fanout limit (in the same sessions by hand none
+was violated), and the flow's GDS, KLayout DRC and LVS are not run.
