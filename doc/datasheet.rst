@@ -146,7 +146,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-24 (.ci/run
-on a clean clone of commit 5a10ffe), over the three corners, and the table is written from its
+on a clean clone of commit ad2f701), over the three corners, and the table is written from its
 run folders by ``make datasheet-table``. "extracted core" means the channel with its offset loops
 simulated from the drawn layout (capacitance only) and the other blocks on their schematics. Rows
 over mismatch give the least and greatest sample and no typical value.
@@ -253,7 +253,7 @@ run on transistors.
 .. image:: settling.png
 
 The sequencer has been through the kit's stock OpenROAD flow (bench flow in the whole run of
-2026-12-24 on commit 5a10ffe): 305 cells in 4,993 um² without fill, routed with no violation, and
+2026-12-24 on commit ad2f701): 305 cells in 4,993 um² without fill, routed with no violation, and
 with 5 % derates a worst setup slack of 38.00 ns (slow corner) and a worst hold slack of 0.14 ns
 (fast corner) at 20 MHz. The
 timing assumes that code and rst_n change at most 10 ns after a rising clock edge, and it leaves

@@ -34,7 +34,7 @@ amplifiers' loops in a generated copy of the offset loop's schematic.
 ## Results
 
 From the whole run `signoff run signoff/lulvga.toml` of 2026-12-24 (.ci/run on a clean clone of
-commit 5a10ffe, 4967 s on 8 cores, SIGNOFF PASS for the channel and for the drawn offset loop),
+commit ad2f701, 5479 s on 8 cores, SIGNOFF PASS for the channel and for the drawn offset loop),
 worst over the typical, slow_cold and fast_hot corners and the mismatch samples that each row
 asks for. Every analog figure comes from the channel with its offset loops extracted from the
 drawn layout (capacitance only) and the other blocks on their schematics. The model's row holds
@@ -119,7 +119,7 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
-SIGNOFF OPEN. The whole run of 2026-12-24 (commit 5a10ffe) took 83 minutes on 8 cores, against an
+SIGNOFF OPEN. The whole run of 2026-12-24 (commit ad2f701) took 91 minutes on 8 cores, against an
 aim of 30 (see signoff/pending), and ended SIGNOFF PASS for the channel and for the drawn offset
 loop. The stretch rows are printed and gate nothing.
 
