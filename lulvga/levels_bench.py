@@ -362,8 +362,9 @@ def hierarchy_text():
     return "\n".join((CELLS / f"{name}.spice").read_text() for name in HIERARCHY)
 
 
-def deck(code, vos, devices):
-    ports = parse_subcircuits(hierarchy_text(), "hierarchy")[CHANNEL].ports
+def deck(code, vos, devices, hierarchy):
+    """The deck's text and its node keys; hierarchy is the text of the HIERARCHY cells."""
+    ports = parse_subcircuits(hierarchy, "hierarchy")[CHANNEL].ports
     lines = [
         "* levels bench",
         f".include {environment('SIGNOFF_HEADER')}",
@@ -458,7 +459,7 @@ def main():
         hierarchy = hierarchy_text()
         devices = channel_devices(hierarchy, netlist)
         classes, inverted = classify(devices, control_nets(hierarchy))
-        text, node_keys = deck(code, vos, devices)
+        text, node_keys = deck(code, vos, devices, hierarchy)
         keys = node_keys + [key for device in devices for key in device_keys(device).values()]
         values = read_values(simulate(folder, text), keys)
         figures, worst = measure(devices, classes, values)

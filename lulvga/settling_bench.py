@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from lulvga import settling, wrdata
+from lulvga import decode, settling, wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "settling.sp"
@@ -35,8 +35,6 @@ DRIFT_SPAN = 5e-6
 
 OUTPUT = "let output = v(outp) - v(outn)"
 LOOPS = ("xchannel.xcoarse.xloop", "xchannel.xfine.xloop")
-# switch gates of the offset loops, top-level nets of benches/settling.sp
-CONTROL_LINES = ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
 
 
 def netlist_text(vvp):
@@ -111,7 +109,8 @@ def step_run(folder, name, first, second, offset, start, window, presettle, vvp)
     parameters = dict(first=first, second=second, step=start, handover=start - HANDOVER_LEAD,
                       presettle=presettle, offset=offset)
     nodes = [f"v({loop}.{node})" for loop in LOOPS for node in ("xp", "xn", "yp", "yn")]
-    gates = [f"v({line})" for line in CONTROL_LINES]
+    # the offset loops' switch gates, top-level nets of benches/settling.sp
+    gates = [f"v({line})" for line in decode.LOOP_LINES]
     control = ["save outp outn " + " ".join(nodes + gates), f"tran {SAMPLE:g} {stop:g} 0 {SAMPLE:g}",
                "linearize v(outp) v(outn) " + " ".join(nodes + gates), OUTPUT]
     for loop, stage in zip(LOOPS, ("coarse", "fine")):

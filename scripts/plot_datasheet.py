@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib import ticker
 
-from lulvga import wrdata
+from lulvga import decode, wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIM = ROOT / "build" / "signoff"
@@ -26,8 +26,6 @@ DPI = 100
 CORNER_COLOURS = {"typical": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
 CORNER_STYLES = {"typical": "-", "slow_cold": "--", "fast_hot": ":"}
 CODE_COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown")
-# switch gates of the offset loops, as the settling bench writes them into up_control.dat
-CONTROL_LINES = ("miller_low_c", "loop_bypass_c", "miller_low_f", "loop_bypass_f")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # ngspice's print writes a page header of these lines above the table
@@ -153,13 +151,13 @@ def control_lines(path, time, vdd):
         scale, values = wrdata.read(path)
     except ValueError as problem:
         raise DataError(str(problem)) from None
-    if values.shape[1] != len(CONTROL_LINES):
-        raise DataError(f"{path}: holds {values.shape[1]} vectors instead of the loop lines {', '.join(CONTROL_LINES)}")
+    if values.shape[1] != len(decode.LOOP_LINES):
+        raise DataError(f"{path}: holds {values.shape[1]} vectors instead of the loop lines {', '.join(decode.LOOP_LINES)}")
     if len(scale) != len(time) or np.any(np.abs(scale - time) > 1e-12):
         raise DataError(f"{path}: runs from {scale[0]:g} to {scale[-1]:g} s in {len(scale)} points, "
                         f"the output from {time[0]:g} to {time[-1]:g} s in {len(time)} points")
     lines = {}
-    for name, line in zip(CONTROL_LINES, values.T):
+    for name, line in zip(decode.LOOP_LINES, values.T):
         if line.min() < -0.1 * vdd or line.max() > 1.1 * vdd:
             raise DataError(f"{path}: {name} spans {line.min():.3f} to {line.max():.3f} V, "
                             f"beyond the rails of {vdd:g} V")
@@ -410,8 +408,8 @@ def plot_settling(args):
             colour, style = CORNER_COLOURS.get(corner), CORNER_STYLES.get(corner, "-.")
 
             # loop lines, top to bottom
-            for row, line in enumerate(CONTROL_LINES):
-                level = 1.5 * (len(CONTROL_LINES) - 1 - row)
+            for row, line in enumerate(decode.LOOP_LINES):
+                level = 1.5 * (len(decode.LOOP_LINES) - 1 - row)
                 strip.plot(after[shown], level + step["lines"][line][shown] / step["vdd"], style, color=colour,
                            linewidth=1)
             # switch moments, through the whole column
@@ -433,16 +431,16 @@ def plot_settling(args):
                   f"peak {output[peak]:.0f} mV at {after[peak]:.2f} us, settled to ±{args.band:g} mV "
                   f"in {step['settle_us']:.2f} us")
             spans = []
-            for line in CONTROL_LINES:
+            for line in decode.LOOP_LINES:
                 times = [f"{(rise - step['start']) * 1e6:.2f} to {(fall - step['start']) * 1e6:.2f}"
                          for rise, fall in step["spans"][line]]
                 spans.append(f"{line} {', '.join(times) or 'never'}")
             print(f"    high (us after the step): {'; '.join(spans)}")
 
         strip.set_title(title, fontsize=10)
-        strip.set_yticks([1.5 * (len(CONTROL_LINES) - 1 - row) + 0.5 for row in range(len(CONTROL_LINES))],
-                         CONTROL_LINES if column == 0 else [], fontsize=7)
-        strip.set_ylim(-0.3, 1.5 * len(CONTROL_LINES) - 0.2)
+        strip.set_yticks([1.5 * (len(decode.LOOP_LINES) - 1 - row) + 0.5 for row in range(len(decode.LOOP_LINES))],
+                         decode.LOOP_LINES if column == 0 else [], fontsize=7)
+        strip.set_ylim(-0.3, 1.5 * len(decode.LOOP_LINES) - 0.2)
         strip.grid(axis="x", alpha=0.3)
         whole.grid(alpha=0.3)
         zoom.set_ylim(min(targets) - 4 * args.band, max(targets) + 4 * args.band)
