@@ -15,8 +15,8 @@ SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
-.PHONY: all setup rtl switch-levels probe-cells layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test test signoff clean $(BENCHES)
+.PHONY: all setup rtl switch-levels probe-cells power-up-clock layout layout-picture levels crossings tracking-range \
+        settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test run-time test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -53,12 +53,25 @@ probe-cells: benches/probe_cells.spice
 benches/probe_cells.spice: scripts/probe_cells.py cells/offset_loop.spice
 	python3 scripts/probe_cells.py --output $@
 
-# drawn offset loop
-layout: build/gds/offset_loop.gds
+# drawn offset loop, and its extracted netlist with each device's parallel fingers folded into one
+layout: build/gds/offset_loop.gds build/folded/offset_loop.spice
 
 build/gds/offset_loop.gds: scripts/layout_offset_loop.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) scripts/layout_offset_loop.py --output $@
+
+# from the block's own configuration, which simulates the extraction as it is
+build/extracted/offset_loop.spice: build/gds/offset_loop.gds cells/offset_loop.spice cells/miller_amp.spice
+	$(SIGNOFF) extract signoff/offset_loop.toml offset_loop
+
+build/folded/offset_loop.spice: build/extracted/offset_loop.spice scripts/fold_extracted.py
+	python3 scripts/fold_extracted.py $< --output $@
+
+# the power-up bench's clock, from its reset release, its code step and the sequencer's windows
+power-up-clock: benches/power_up_clock.spice
+
+benches/power_up_clock.spice: scripts/power_up_clock.py lulvga/bench_clock.py benches/power_up.sp rtl/lulvga_sequencer.sv
+	PYTHONPATH=. python3 scripts/power_up_clock.py $@
 
 # the committed picture, redrawn after a layout change
 layout-picture: build/gds/offset_loop.gds
@@ -156,6 +169,11 @@ datasheet-plots: setup rtl layout | $(TRACKING_RUNS)
 RUN ?= the whole run in build/signoff/lulvga
 datasheet-table:
 	python3 scripts/datasheet_table.py build/signoff/lulvga/spec "$(RUN)" doc/datasheet_characteristics.rst
+
+# the last whole run's ngspice time, bench by bench, in core-minutes (scripts/run_time.py says
+# what it measures)
+run-time:
+	python3 scripts/run_time.py build/signoff/lulvga build/signoff/offset_loop
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

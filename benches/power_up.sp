@@ -14,8 +14,8 @@ lulvga power-up from a dead supply, sequencer reset running
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-* 20 MHz clock, reset held through the ramp
-vclock clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* 20 MHz clock while the sequencer has work, reset held through the ramp
+.include $ROOT/benches/power_up_clock.spice
 vreset rst_n 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 
 * code 0, then 42 (101010)

@@ -37,8 +37,8 @@ vsn sn 0 {0.29 - offset/2}
 rsp sp inp 1k
 rsn sn inn 1k
 
-* 20 MHz clock and reset, real edges
-vclock clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* reset, real edges; the bench adds vclock, the 20 MHz clock running only while the sequencer
+* has work (lulvga/bench_clock.py)
 vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})
 
 * gain code

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from lulvga import model, wrdata
+from lulvga import bench_clock, model, wrdata
 from lulvga.settling_bench import ERRORS, FALLBACK
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -160,17 +160,13 @@ def channel_run(folder, code):
     return printed(values, "hpf_khz", name) * 1e3, printed(values, "passband_db", name)
 
 
-WINDOWS = ("FAST_CYCLES", "RESTORE_COARSE_CYCLES", "RESTORE_FINE_CYCLES")
-
-
 def windows():
     """The sequencer's low-gain window and each stage's restore window in clocks, from the RTL's
     parameter defaults: (fast, coarse restore, fine restore)."""
-    text = SEQUENCER.read_text()
-    found = {name: re.findall(rf"parameter int {name} = (\d+)", text) for name in WINDOWS}
-    if any(len(values) != 1 for values in found.values()):
-        raise BenchError(f"{SEQUENCER} does not set {', '.join(WINDOWS)} once each")
-    return tuple(int(found[name][0]) for name in WINDOWS)
+    try:
+        return bench_clock.windows(SEQUENCER)
+    except (OSError, ValueError) as problem:
+        raise BenchError(str(problem)) from problem
 
 
 def parameters(folder, codes):

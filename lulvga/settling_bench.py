@@ -1,7 +1,6 @@
 """The settling bench's ngspice runs on one corner or mismatch sample, then its measurement."""
 
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -10,7 +9,7 @@ import sys
 
 import numpy as np
 
-from lulvga import decode, settling, wrdata
+from lulvga import bench_clock, decode, settling, wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "settling.sp"
@@ -24,6 +23,8 @@ ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted
 FALLBACK = "Transient op started"
 
 STEP_TIME = 12.025e-6
+RESET = "vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})"
+RESET_RELEASE = 101e-9
 HANDOVER_LEAD = 2.025e-6
 SAMPLE = 20e-9
 
@@ -48,22 +49,24 @@ def netlist_text(vvp):
     line = f".include {ROOT}/benches/sequencer_drive.spice"
     if line not in text:
         raise RuntimeError(f"{CIRCUIT} no longer includes the sequencer drive")
+    if RESET not in text:
+        raise RuntimeError(f"{CIRCUIT} no longer releases reset at {RESET_RELEASE:g} s")
     title, body = text.split("\n", 1)
     return body.replace(line, drive)
 
 
-def deck(name, parameters, control, vvp):
+def deck(name, parameters, control, vvp, clock_spans):
     lines = [f"* settling bench, run {name}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items())]
-    lines += [netlist_text(vvp), ".control", *control, ".endc", ".end", ""]
+    lines += [netlist_text(vvp), f"vclock clk 0 {bench_clock.pwl(clock_spans)}", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, name, parameters, control, vvp):
+def simulate(folder, name, parameters, control, vvp, clock_spans):
     """Run one deck in folder; return its log text. Raises RuntimeError on any ngspice error."""
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, parameters, control, vvp))
+    path.write_text(deck(name, parameters, control, vvp, clock_spans))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -88,7 +91,8 @@ def operating_point(folder, code, offset, vvp):
     parameters = dict(first=code, second=code, step=1, handover=1, presettle=0, offset=offset)
     name = f"op_code{code}"
     loops = [f"print v({loop}.{node}p) - v({loop}.{node}n)" for loop in LOOPS for node in "xy"]
-    text = simulate(folder, name, parameters, ["op", OUTPUT, "print output", *loops], vvp)
+    text = simulate(folder, name, parameters, ["op", OUTPUT, "print output", *loops], vvp,
+                    bench_clock.spans([RESET_RELEASE]))
     return printed(text, "output", name), FALLBACK in text
 
 
@@ -117,8 +121,26 @@ def step_run(folder, name, first, second, offset, start, window, presettle, vvp)
         control += [f"let {stage}_x = v({loop}.xp) - v({loop}.xn)", f"let {stage}_y = v({loop}.yp) - v({loop}.yn)"]
     control += [f"wrdata {name}.dat output", f"wrdata {name}_loops.dat coarse_x coarse_y fine_x fine_y",
                 f"wrdata {name}_control.dat " + " ".join(gates)]
-    text = simulate(folder, name, parameters, control, vvp)
+    clock_spans = bench_clock.spans([RESET_RELEASE, start])
+    text = simulate(folder, name, parameters, control, vvp, clock_spans)
+    check_sequences(folder / f"{name}_control.dat", start - HANDOVER_LEAD, start, clock_spans[-1][1])
     return FALLBACK in text
+
+
+def check_sequences(path, handover, start, clock_stop):
+    """Raise ValueError unless every offset-loop line is low from the handover to the step, which
+    shows that the reset sequence ended while the clock ran, and again a clock before the clock
+    stops, so the step's sequence ended too."""
+    time, values = wrdata.read(path)
+    if values.shape[1] != len(decode.LOOP_LINES) or time[-1] < clock_stop:
+        raise ValueError(f"{path} does not hold the {len(decode.LOOP_LINES)} loop lines up to {clock_stop:g} s")
+    high = np.any(values > float(os.environ["SIGNOFF_VDD"]) / 2, axis=1)
+    waiting = (time > handover + bench_clock.PERIOD) & (time < start)
+    if np.any(high[waiting]):
+        raise ValueError(f"{path}: a loop line is high between the handover and the step, so the reset "
+                         "sequence had not ended")
+    if np.any(high[time >= clock_stop - bench_clock.PERIOD]):
+        raise ValueError(f"{path}: a loop line is high when the clock stops at {clock_stop:g} s")
 
 
 def code_number(text):
@@ -161,11 +183,9 @@ def main(argv=None):
         fallback = any(fell_back.values())
         start = args.step_time + (PRESETTLE + TRACKING) * fallback
         runs = (("up", args.first, args.second), ("down", args.second, args.first))
-        # the two step runs are independent, so they run side by side, one ngspice each
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-            started = [pool.submit(step_run, folder, name, first, second, args.offset, start, args.window,
-                                   PRESETTLE * fallback, link.name) for name, first, second in runs]
-            fell = [run.result() for run in started]
+        # one after the other, since signoff already gives every core a bench
+        fell = [step_run(folder, name, first, second, args.offset, start, args.window, PRESETTLE * fallback, link.name)
+                for name, first, second in runs]
         drifts = {}
         for (name, first, second), fell_back_here in zip(runs, fell):
             if fell_back_here and not fallback:

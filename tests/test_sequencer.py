@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from lulvga import decode
+from lulvga import bench_clock, decode
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "tests" / "sequencer_tb.sv", ROOT / "rtl" / "lulvga_sequencer.sv"]
@@ -190,3 +190,16 @@ def test_change_in_fine_restore_restarts_both(trace):
 def test_codes_above_42_do_not_restart(trace):
     first = trace.marks["clamp_second"]
     assert all(sample[2:] == ("0",) * 4 for sample in trace.samples[first:trace.marks["second_reset"]])
+
+
+def test_bench_clock_outlasts_every_sequence(trace):
+    # the benches' clock runs for sequence_time after a reset release or a code change and then
+    # rests, so each sequence must end before the clock's spare clocks
+    assert bench_clock.windows() == (trace.fast, trace.coarse, trace.fine)
+    busy = bench_clock.PIPELINE_CLOCKS + trace.fast + trace.fine
+    assert bench_clock.sequence_time() >= (busy + bench_clock.SPARE_CLOCKS) * bench_clock.PERIOD
+    for mark in ("release", "step", "second_release"):
+        first = trace.marks[mark]
+        active = [index for index in range(first, first + busy + bench_clock.SPARE_CLOCKS)
+                  if loop_levels(outputs(trace.samples[index])) != IDLE]
+        assert active and active[-1] - first < busy, mark

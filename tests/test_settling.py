@@ -155,7 +155,7 @@ def test_bench_netlist_links_the_sequencer_and_keeps_the_channel_first():
 
 
 def test_bench_flags_an_operating_point_from_the_transient_fallback(monkeypatch, tmp_path):
-    def simulate(folder, name, parameters, control, vvp):
+    def simulate(folder, name, parameters, control, vvp, clock_spans):
         return "Note: Transient op started\noutput = 0.5\n" if parameters["first"] == 35 else "output = 1.5e-3\n"
 
     monkeypatch.setattr(settling_bench, "simulate", simulate)
@@ -166,16 +166,22 @@ def test_bench_flags_an_operating_point_from_the_transient_fallback(monkeypatch,
 def test_bench_step_run_writes_the_control_lines_apart(monkeypatch, tmp_path):
     decks = {}
 
-    def simulate(folder, name, parameters, control, vvp):
+    def simulate(folder, name, parameters, control, vvp, clock_spans):
         decks[name] = control
+        decks["clock"] = clock_spans
         return ""
 
+    checks = []
     monkeypatch.setattr(settling_bench, "simulate", simulate)
+    monkeypatch.setattr(settling_bench, "check_sequences", lambda *args: checks.append(args))
     assert settling_bench.step_run(tmp_path, "up", 5, 35, 20e-3, 12e-6, 22e-6, 0, "s.vvp") is False
     gates = "v(miller_low_c) v(loop_bypass_c) v(miller_low_f) v(loop_bypass_f)"
     save, linearize = decks["up"][0], decks["up"][2]
     assert save.startswith("save outp outn ") and save.endswith(gates)
     assert linearize.startswith("linearize v(outp) v(outn) ") and linearize.endswith(gates)
+    # the clock runs from 0 through the reset sequence and again from 0.5 us before the step
+    assert [start for start, _ in decks["clock"]] == [0.0, pytest.approx(11.5e-6)]
+    assert checks == [(tmp_path / "up_control.dat", pytest.approx(12e-6 - 2.025e-6), 12e-6, decks["clock"][-1][1])]
     assert decks["up"][-3:] == ["wrdata up.dat output", "wrdata up_loops.dat coarse_x coarse_y fine_x fine_y",
                                 f"wrdata up_control.dat {gates}"]
 
@@ -199,3 +205,26 @@ def test_code_from_signoff_parameters(text, code):
 def test_bad_code_fails(text):
     with pytest.raises((settling_bench.argparse.ArgumentTypeError, ValueError)):
         settling_bench.code_number(text)
+
+
+def control_file(path, high_until):
+    """Four loop lines, all high from 11.8 us until high_until, low elsewhere."""
+    time = np.arange(0, 22e-6, 20e-9)
+    line = np.where((time >= 11.8e-6) & (time < high_until), 1.2, 0.0)
+    write(path, time, *([line] * 4))
+
+
+def test_sequences_that_end_while_the_clock_runs_pass(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    control_file(tmp_path / "c.dat", 20e-6)
+    settling_bench.check_sequences(tmp_path / "c.dat", 10e-6, 11.8e-6, 20.7e-6)
+
+
+@pytest.mark.parametrize("handover, clock_stop", [(10e-6, 20.02e-6), (11.0e-6, 20.7e-6), (10e-6, 30e-6)])
+def test_sequences_still_running_fail(tmp_path, monkeypatch, handover, clock_stop):
+    # a line high when the clock stops, a line high after the handover, and a file that ends early
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    control_file(tmp_path / "c.dat", 20e-6)
+    with pytest.raises(ValueError):
+        settling_bench.check_sequences(tmp_path / "c.dat", handover, 12.2e-6 if handover == 11.0e-6 else 11.8e-6,
+                                       clock_stop)
