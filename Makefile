@@ -16,7 +16,7 @@ BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
 .PHONY: all setup rtl switch-levels probe-cells power-up-clock layout layout-picture levels crossings tracking-range \
-        settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test run-time test signoff clean $(BENCHES)
+        settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test run-time side-by-side test signoff clean $(BENCHES)
 
 all: rtl
 
@@ -174,6 +174,12 @@ datasheet-table:
 # what it measures)
 run-time:
 	python3 scripts/run_time.py build/signoff/lulvga build/signoff/offset_loop
+
+# every figure of two whole runs side by side, into records/side_by_side.txt: OLD the old run's
+# folder, OLD_NAME and NEW_NAME the runs as the record names them
+side-by-side:
+	python3 scripts/compare_runs.py $(OLD) build/signoff/lulvga --old-name "$(OLD_NAME)" --new-name "$(NEW_NAME)" \
+	  > records/side_by_side.txt
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

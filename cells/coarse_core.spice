@@ -17,7 +17,7 @@ xmb4 sinkbias sinkbias vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=4
 xmsp forcep sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 xmsn forcen sinkbias vss vss sg13_lv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
-* top sources, 140 uA each: follower plus offset-loop return
+* top sources, about 100 uA each at typical: follower plus offset-loop return
 xmtp corep ctrl vdd vdd sg13_lv_pmos w=112u l=1u ng=10 as=24.64p ad=21.28p ps=138.8u pd=115.8u
 xmtn coren ctrl vdd vdd sg13_lv_pmos w=112u l=1u ng=10 as=24.64p ad=21.28p ps=138.8u pd=115.8u
 

@@ -28,7 +28,8 @@ offset loop senses the stage output through R (2.4 Mohm of rhigh per side) into 
 injects the correction into R1 with a DC loop gain of about 25. After every code change the
 sequencer drops both Miller gains to about 1.2 for 200 ns and then closes each stage's bypass of R,
 for 5 us in the coarse stage and 8 us in the fine stage, so the loops shed the charge of the old
-setting quickly. The loops track ±20 mV of differential input offset at every code. The offset
+setting quickly. On the nominal die the loops track ±20 mV of differential input offset at codes 0, 21 and
+42 at each corner, the codes that were run (Tracking range). The offset
 loop with its two Miller amplifiers is drawn (67,157 um²).
 
 Pins
@@ -273,11 +274,13 @@ samples at slow_cold with +20 mV at code 42 (schematic), the Miller outputs keep
 0.127 V from the rails, and one sample takes an output device to the edge of saturation, so
 20 mV is about the limit of the tracking range there.
 
-With 20 mV of input offset the channel's bandwidth at code 42 reads 18.4 MHz at slow_cold
-(channel_ac in the whole run of 2026-12-24), below the 20 MHz that the specification sets at
-0 mV. The coarse stage at 21 dB carries the offset as DC current through its followers, and one
-of them runs short of bias at slow_cold (see the design notes). The bandwidth row holds with no
-offset.
+The channel's bandwidth at code 42 misses the specification's 20 MHz on the slow process at
+85 C, where it reads 19.97 MHz (21.12 MHz at -40 C). With 20 mV of input offset it reads
+18.45 MHz at slow_cold, -40 C and 19.44 MHz at 85 C (channel_ac, ``signoff sim`` of 2026-12-24
+on commit ea1fb64, offset loop extracted). The coarse stage at 21 dB carries the offset as DC
+current through its followers, and one of them runs short of bias at slow_cold; more sink
+current restores the bandwidth but lifts the low-gain settings (design notes, Bandwidth over the
+temperature range).
 
 .. image:: tracking_range.png
 

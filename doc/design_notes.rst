@@ -221,7 +221,8 @@ the other step's target, and the bench prints its drift over the 5 us before the
 The bench's pair is a parameter, so the same bench runs the specification's 5 to 35 step
 (bench settling), the rows' pairs 21 to 20 and 0 to 42 (benches settling_21_20 and settling_0_42,
 each with its way back), and the model's slowest pairs (make settling-slowest-pairs). The two
-step runs of a corner are independent, so the bench runs them side by side, one ngspice each.
+step runs of a corner run one after the other, since signoff already gives each bench a core of
+its own (Sign-off time).
 From the whole run of 2026-12-24 (.ci/run on a clean clone of commit ad2f701), offset loop
 extracted from its layout, settling times in us to the 10 mV band:
 
@@ -421,13 +422,12 @@ miller_low_c loop_bypass_c miller_low_f loop_bypass_f. The static switch levels 
 lines low. The model reads the three windows from the RTL and runs each stage's restore for
 its own length.
 
-The channel cell still has one pair of loop lines, so no channel bench (settling, power,
-power_up and the benches on the static levels) and no model bench has run with this sequencer.
-Every settling figure in these notes comes from the sequencer with one 8 us restore for both
-stages. A scratch ngspice deck with the sequencer_drive subcircuit alone (d_cosim and the kit
-buffers on typical models, no channel; code 0 to 37 at 12 us, then 37 to 40 at 30 us) gave a
-low-gain window of 200 ns, a coarse restore of 5.0 us and a fine restore of 8.0 us at the
-buffers' outputs, and the step from 37 to 40, a fine-only change, ran both stages' sequences.
+The channel cell carries both stages' pairs of loop lines. The settling and power-up benches
+drive them from this sequencer in d_cosim; every other channel bench holds all four low on the
+static levels, and the model bench reads the three windows from the RTL. The whole runs of
+2026-12-24 on commit ad2f701 and since ran every channel bench with these four lines, and every
+settling and power-up figure in these notes from those runs comes from this sequencer. Figures
+dated before them that name a restore of 8 us for both stages come from the earlier sequencer.
 
 The self-checking testbench (bench sequencer_tb, tests/sequencer_check_tb.sv) compares all 27
 output bits at every clock with a cycle model written in the testbench. The model keeps the
@@ -512,9 +512,9 @@ all):
 The planted logic fault (tests/faults/restore_count.patch) loads the fine restore count with
 RESTORE_FINE_CYCLES in place of RESTORE_FINE_CYCLES - 1, so loop_bypass_f stays asserted for
 161 clocks and the coarse lines are unchanged. signoff's faults check plants it in a copy and
-runs the sequencer_failures row there. We applied it with ``patch -p1`` to a copy of the
-worktree and ran the testbench there: it printed checks = 4096 and failures = 5230, so the
-fault is caught. signoff's faults check itself has not run on this patch yet.
+runs the sequencer_failures row there, in every whole run. We applied it with ``patch -p1`` to a
+copy of the worktree and ran the testbench there: it printed checks = 4096 and failures = 5230, so
+the fault is caught.
 
 Other slips were tried by hand on copies of the RTL outside the project, and were all caught:
 
@@ -665,6 +665,163 @@ typical, slow_cold and fast_hot, and its Miller outputs sit at 0.225 and 0.860 V
 0.22 V from either rail. The first redraw gave the same figures to 0.1 kHz. The first cut, whose
 records are in the design review (F9), reached 32 to 50 kHz at 20 mV. The range against mismatch
 is in the section Offset loops over ±20 mV.
+
+Sign-off time
+-------------
+
+Three changes make the sign-off faster on an unchanged circuit.
+
+**Parallel fingers folded.** Magic extracts the drawn offset loop as one device a finger: 460 MOS
+devices against 43 in the schematic, with 1,171 wiring capacitors (4.6 pF). ``make layout``
+extracts it (``signoff extract`` on the block's own configuration, signoff/offset_loop.toml) and
+scripts/fold_extracted.py folds every group of fingers with the same model, W, L, gate, bulk and
+pair of channel nets, drain and source either way round, into one kit device with m = the
+group's count and the group's mean junction areas and perimeters, so their totals stay as
+extracted. The 460 fingers fold into 47 devices, and every capacitor and every other line stays.
+The channel's configuration simulates this netlist (``extracted`` in signoff/lulvga.toml);
+signoff/offset_loop.toml signs the block off on Magic's extraction as it is. Two earlier folds
+were wrong: one device with the summed width and ng = 1 latched a Miller amplifier, and ng = N in
+place of m changes the kit's junction and gate capacitances (bandwidth at code 42, typical, 27.55
+to 28.06 MHz). With m, that bandwidth reads 27.5526 MHz against 27.5534 unfolded, the high-pass
+corner 7.78548 against 7.79094 kHz and the passband 41.9057 against 41.9074 dB.
+
+**The bench clock runs only while the sequencer has work.** The 20 MHz PULSE clock's edges are
+breakpoints, about 80 % of a settling transient's time points. The sequencer's outputs change
+only on a clock edge, and the channel sees the clock only through the bridge, so a clock that
+rests low between sequences changes no analog waveform. lulvga/bench_clock.py gives a PWL clock
+with the pulse clock's own edges from 0 through the reset sequence and again from 0.5 us before
+each code change, each span as long as two register clocks, the low-gain window, the fine
+restore and eight clocks to spare (8.7 us at the RTL's windows), read from the RTL. The settling
+bench adds it to each deck, and checks in each transient's control lines that every loop line is
+low from a clock after the hand-over to the step and in the last clock before the clock stops,
+so both sequences ended while the clock ran. The power-up bench includes
+benches/power_up_clock.spice, which scripts/power_up_clock.py writes from the deck's release and
+step (``make power-up-clock``; a test checks that the committed file is current).
+tests/test_sequencer.py checks in Icarus that each sequence ends within its span less the
+spare clocks.
+
+**One ngspice a bench.** Each settling bench ran its two transients side by side while signoff
+ran a bench on every core, so twice as many simulators as cores shared the machine. They now run
+one after the other.
+
+``.options klu`` is not used: with it the folded netlist's operating point failed under gmin,
+true-gmin and source stepping in a run on c88011c, and slow_cold operating points took four times
+longer; that run was not repeated here.
+
+**The node shunt leaks through every finger.** Most benches carry benches/node_shunt.spice, 10
+Gohm from every node to ground, which ngspice also puts on each PSP device's internal nodes. The
+unfolded netlist has ten times as many of them, and their leak pulls X's common mode down: at
+typical, code 42, +20 mV, the coarse X reads 0.29232 V unfolded and 0.29629 V folded, with the
+Miller outputs, the Gm tail and the saturation margins following. Without the shunt the two
+netlists agree: in the same levels deck at typical every node of the levels table is within 2.9
+uV, and the coarse offset loop's model deck gives gm, Miller gain and Y swing within 0.05 % and 4
+uV. Without the shunt the folded netlist's levels operating point at slow_cold, code 21, -20 mV
+fails, which is why the shunt stays. The folded netlist's figures are thus nearer the circuit
+without shunts; the DC figures of the levels and model benches move by more than 0.1 mV between
+the two runs for this reason alone (records/side_by_side.txt).
+
+From the sign-off group alone (``signoff run signoff/lulvga.toml --only spec``), old (commit
+c88011c, the lock's present rows) against new (commit ea1fb64), run at the same time on this
+8-core machine, the old with -j 3 and the new with -j 5:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - old
+     - new
+   * - spec group, wall time
+     - 8054 s (-j 3)
+     - 2349 s (-j 5)
+   * - ngspice runs, summed elapsed time (make run-time)
+     - 543.6 core-minutes
+     - 173.0 core-minutes
+   * - longest settling bench run
+     - 31.7 min
+     - 7.9 min
+
+ngspice as built here has no CPU clock (its rusage prints only elapsed time), so ``make
+run-time`` sums each run's elapsed time, from its deck's last write to its log's last write.
+With one thread a run and no more runs than cores that bounds the CPU time from above; in these
+two runs 8 to 11 simulators shared the 8 cores, so both sums overstate it. signoff/pending
+(whole_run_time) gives the figures of the last whole run, on a machine to itself.
+
+scripts/compare_runs.py sets every figure that the two runs' logs print side by side
+(records/side_by_side.txt, generated by it with ``make side-by-side``). Of 824 figures judged, 539
+are within their tolerance, and the 285 outside are all DC figures of the levels (268) and model
+(17) benches, moved by the node shunt above. Elsewhere the largest differences are 0.1 ns in a
+settling time (settling_21_20, slow_cold, 2.9236 against 2.9237 us), 0.17 % in an AC figure (the
+high-pass corner at slow_cold, code 42, 85 C, 5.76385 against 5.7542 kHz), 0.011 dB and 2.1 uV.
+Both runs failed the bandwidth row alone (19.9686 and 19.9705 MHz). A folded device draws its
+mismatch once for its whole area, so the samples differ; the mismatch rows stay met, with each
+run's worst and standard deviation in the record: the residual offset at code 42, worst 2.06 mV
+old against 1.63 mV new (standard deviation 0.50 and 0.37 mV at slow_cold), the high-pass corner
+over mismatch worst 7.992 against 7.985 kHz (0.144 and 0.130 kHz), settling over mismatch worst
+0.804 against 0.837 us, and the output offset after power-up worst 1.39 against 0.91 mV.
+
+Bandwidth over the temperature range
+------------------------------------
+
+The bandwidth row now also runs at -40 and 85 C at each corner. At slow_cold, code 42, it reads
+21.12 MHz at -40 C and 19.97 MHz at 85 C, and with 20 mV of input offset 18.45 and 19.44 MHz.
+At 85 C the two stages alone reach 30.5 and 30.7 MHz, and in the coarse stage at 20 MHz the
+sense node, that is the V-I loop, takes 1.44 of the stage's 1.55 dB. The follower sinks come from the
+constant-gm bias: 21.7 uA at slow_cold, -40 C and 36.7 uA at 85 C, and with +20 mV one coarse
+follower carries 35.8 uA and the other 7.5 uA.
+
+The attempts, each on copies of the run folders of the new spec run above (schematic cells, the
+folded offset loop) with ngspice on one thread, at slow_cold, code 42, 85 C and 0 mV, at
+slow_cold, code 42, -40 C and +20 mV, and gain_steps at the three corners; attempt 1 also with
+``signoff sim`` on a copy of the project for the benches that its row names:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Attempt
+     - 85 C, MHz
+     - -40 C, +20 mV, MHz
+     - smallest step, dB
+     - code 0 gain, dB
+     - other benches
+   * - as built
+     - 19.97
+     - 18.45
+     - 0.938
+     - 0.47 to 0.67
+     -
+   * - 1: sinks at 80 uA (coarse, L 2 um) and 60 uA (fine, L 2.5 um), same Vdsat
+     - 22.65
+     - 23.75
+     - 0.288
+     - 2.85 at fast_hot
+     - channel_ac at every corner, codes 0 and 42, -20, 0 and +20 mV, -40 and 85 C, all at least
+       22.54 MHz; vi_loop 53.8 deg; noise 33.0 nV/rtHz; levels 0.059 V; power 5.56 mW
+   * - 2: coarse sinks 240 um and 320 um wide at L 4 um (60 and 80 uA)
+     - 21.08 and 21.76
+     - 21.47 and 22.51
+     - 0.389 and -0.170
+     - 1.03 and 1.55 at fast_hot
+     -
+   * - 3: coarse 320 um (80 uA), fine 240 um (60 uA), coarse centre resistor 4.563 um long
+       for the 20 to 21 step
+     - 22.74
+     - 23.92
+     - 0.833
+     - 1.53 to 2.14
+     - the span from code 0 to 42 falls to 39.5 to 40.9 dB
+
+The sinks' output conductance at the force node adds to 1/R2, and it counts most at the low-gain
+taps, where R2 is largest: with ideal 38.3 uA sinks in place of the coarse sinks, the coarse stage
+at 0 dB loses 1.34 dB at typical, and ideal sinks at twice the current lower it by a further
+0.25 dB, so the rise of the low-gain settings with the sink current comes from that conductance
+and not from the current. Attempt 1 met the bandwidth everywhere and lost the gain step; attempt
+2, coarse alone, stays short of 22 MHz at 85 C and still loses the step; attempt 3 meets every row
+that was run but lifts the low end of the gain range by up to 1.7 dB, so it was not taken. The
+circuit is as before, and the row stays in signoff/pending. A sink with more output resistance in
+the same 0.29 V (a longer, much wider device, with its drain capacitance on the V-I loop, or a
+regulated cascode) is what remains.
 
 Design failures
 ---------------

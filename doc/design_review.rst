@@ -325,3 +325,26 @@ through the plan; it found the faults below.
      - The corner at slow_cold is 4.55 kHz with typical near 7.7 kHz. The input noise rose from
        22.7 to 26.5 nV/rtHz to 27.1 to 33.3 (schematic), stated in the stretch row's pending entry.
      - highpass_corner rows; noise bench (stretch)
+   * - R6
+     - The bench clock's 20 MHz PULSE edges were breakpoints: about 80 % of a settling
+       transient's time points, over spans where the sequencer had no work.
+     - run time
+     - The settling and power-up benches' clock runs only while a sequence can run, with the
+       pulse clock's own edges, and rests low between (design notes, Sign-off time).
+     - the settling bench's check of the loop lines; tests/test_bench_clock.py and the Icarus
+       sequence-length test in tests/test_sequencer.py; records/side_by_side.txt
+   * - R7
+     - The extracted offset loop held 460 MOS devices, 413 of them exact parallel copies, so every
+       channel bench solved ten times the devices of the schematic.
+     - run time
+     - The fingers fold into 47 kit devices with m copies and every capacitor kept
+       (scripts/fold_extracted.py); the block still signs off on Magic's extraction.
+     - tests/test_fold_extracted.py; records/side_by_side.txt
+   * - R8
+     - At slow_cold and 85 C, code 42, the bandwidth reads 19.97 MHz against the row's 20, with
+       18.45 MHz at -40 C and 20 mV of input offset.
+     - blocks bandwidth
+     - Not fixed: three attempts with more sink current met the bandwidth but lifted the
+       low-gain settings through the sinks' output conductance (design notes, Bandwidth over the
+       temperature range).
+     - bandwidth row, in signoff/pending

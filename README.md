@@ -7,8 +7,10 @@ of 0 to 21 dB. Each stage is a V-I converter (an op-amp around a source follower
 the R2 string and loaded by R1), with a CMFB amplifier, a source-follower output buffer and its
 own continuous-time offset loop. The loop's few-picofarad cmim capacitor C1 is Miller-multiplied
 by an amplifier whose gain switches between 70 (tracking) and about 1.2 (fast settling), and a
-folded PMOS pair injects the correction into R1, with a DC loop gain Gm·R1·Abuf of about 25. The
-loops track ±20 mV of differential input offset at every code and corner. A SystemVerilog
+folded PMOS pair injects the correction into R1, with a DC loop gain Gm·R1·Abuf of about 25. On the
+nominal die the loops track ±20 mV of differential input offset at codes 0, 21 and 42 at each
+corner, the codes that were run; other codes were not run at ±20 mV, and 10 mismatch samples at
+slow_cold (code 42, +20 mV, schematic) put 20 mV near the limit of the range there. A SystemVerilog
 sequencer decodes the gain code and, after each change, runs each stage's low-gain and restore
 windows on that stage's own control lines.
 
@@ -109,8 +111,9 @@ noise contributions and the records.
 
 Each command sets up its own Python environment (build/venv) and builds the sequencer from source.
 
-    make layout     # the offset loop's GDS, build/gds/offset_loop.gds
+    make layout     # the offset loop's GDS and its extracted netlist, fingers folded (build/folded)
     make signoff    # the sign-off runs: signoff/lulvga.toml, then signoff/offset_loop.toml
+    make run-time   # after make signoff: the ngspice time of its run folders, bench by bench
     make test       # pytest: sequencer against the decode table, generators, measurement scripts
     make sequencer-tb reset-test   # the sequencer's testbench and reset test in Icarus, about 7 s
     make model      # the model bench at one corner (CORNER=typical), as any bench name
