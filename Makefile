@@ -15,7 +15,7 @@ SEQUENCER_RTL = rtl/lulvga_sequencer_cosim.sv rtl/lulvga_sequencer.sv
 BENCHES = gain_steps channel_ac settling offset distortion power noise \
           vi_loop cmfb_loop miller_amp offset_loop bias_startup power_up model
 
-.PHONY: all setup rtl switch-levels probe-cells power-up-clock layout layout-picture levels crossings tracking-range \
+.PHONY: all setup rtl switch-levels probe-cells power-up-clock layout folded layout-picture levels crossings tracking-range \
         settling-offsets settling-long-window settling-slowest-pairs model-records flow datasheet-plots datasheet-table sequencer-tb reset-test run-time side-by-side test signoff clean $(BENCHES)
 
 all: rtl
@@ -53,8 +53,12 @@ probe-cells: benches/probe_cells.spice
 benches/probe_cells.spice: scripts/probe_cells.py cells/offset_loop.spice
 	python3 scripts/probe_cells.py --output $@
 
-# drawn offset loop, and its extracted netlist with each device's parallel fingers folded into one
-layout: build/gds/offset_loop.gds build/folded/offset_loop.spice
+# drawn offset loop
+layout: build/gds/offset_loop.gds
+
+# its extracted netlist with each device's parallel fingers folded into one, as the channel's
+# benches simulate it
+folded: build/folded/offset_loop.spice
 
 build/gds/offset_loop.gds: scripts/layout_offset_loop.py
 	mkdir -p $(@D)
@@ -81,7 +85,7 @@ layout-picture: build/gds/offset_loop.gds
 # rows' verdicts are printed but stop nothing; a run that printed no figures does.
 LEVELS_RUNS = build/signoff/lulvga.sim.levels/spec/levels
 
-levels: setup rtl layout
+levels: setup rtl layout folded
 	for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim -j 1 signoff/lulvga.toml levels --corner $$corner --samples 0 --at code=42 --at vos=0; \
 	  echo "levels at $$corner, code 42:"; \
@@ -93,7 +97,7 @@ levels: setup rtl layout
 # window ten times longer (FAST_CYCLES 40) from a copy of the wrapper in its own build folder
 LONG_WINDOW = build/rtl_long_window
 
-settling-offsets: setup rtl layout
+settling-offsets: setup rtl layout folded
 	$(SIGNOFF) sim signoff/lulvga.toml settling_offset0 settling_offset5 --corner typical -j 2
 
 $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
@@ -105,17 +109,17 @@ $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp: $(SEQUENCER_RTL)
 
 # the model's three slowest code pairs of each corner on transistors, from the last make model-records,
 # each pair and its way back in a folder of its own under build/records/slowest
-settling-slowest-pairs: setup rtl layout
+settling-slowest-pairs: setup rtl layout folded
 	mkdir -p build/records
 	$(PYTHON) scripts/slowest_pairs.py build/records/model > build/records/slowest_pairs.txt
 	xargs -P $(JOBS) -L 1 sh -c '$(SIGNOFF) sim records/records.toml settling_pair --corner "$$0" --samples 0 \
 	  --at first="$$1" --at second="$$2" --out "build/records/slowest/$$0_$$1_$$2"' < build/records/slowest_pairs.txt
 
-settling-long-window: setup rtl layout $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
+settling-long-window: setup rtl layout folded $(LONG_WINDOW)/lulvga_sequencer_cosim.vvp
 	$(SIGNOFF) sim signoff/lulvga.toml settling_long_window --corner typical
 
 # one bench at one corner: make settling CORNER=slow_cold
-$(BENCHES): setup rtl layout
+$(BENCHES): setup rtl layout folded
 	$(SIGNOFF) sim signoff/lulvga.toml $@ --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # the sequencer's self-checking testbench and its reset test, in Icarus
@@ -126,18 +130,18 @@ reset-test:
 	$(SIGNOFF) sim signoff/lulvga.toml reset_test --corner typical
 
 # records outside CI, written into the design notes
-crossings: setup rtl layout
+crossings: setup rtl layout folded
 	$(SIGNOFF) run -j $(JOBS) records/crossings.toml
 
 # the model's records at every corner: gain error over every code, integrated noise, settling
 # over every code pair (model_gain.csv and model_settling.csv in each run folder)
-model-records: setup rtl layout
+model-records: setup rtl layout folded
 	$(SIGNOFF) sim -j 3 records/records.toml model_records --corner typical,slow_cold,fast_hot --samples 0 \
 	  --out build/records/model
 
 TRACKING_OFFSETS = -20m,-13m,-10m,-5m,0,5m,10m,13m,20m
 
-tracking-range: setup rtl layout
+tracking-range: setup rtl layout folded
 	$(SIGNOFF) sim -j $(JOBS) records/records.toml tracking_range --corner typical,slow_cold,fast_hot \
 	  --at code=0,42 --at vos=$(TRACKING_OFFSETS) --out build/records/tracking_range $(VIEW)
 
@@ -155,7 +159,7 @@ PLOT = PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py
 $(TRACKING_RUNS):
 	$(MAKE) tracking-range
 
-datasheet-plots: setup rtl layout | $(TRACKING_RUNS)
+datasheet-plots: setup rtl layout folded | $(TRACKING_RUNS)
 	$(SIGNOFF) sim signoff/lulvga.toml gain_steps --corner typical --samples 0 $(VIEW)
 	$(SIGNOFF) sim -j $(JOBS) signoff/lulvga.toml channel_ac --corner typical,slow_cold --samples 0 \
 	  --at code=0,21,42 $(VIEW)
@@ -184,7 +188,7 @@ side-by-side:
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl layout
+signoff: setup rtl layout folded
 	$(SIGNOFF) run signoff/lulvga.toml
 	$(SIGNOFF) run signoff/offset_loop.toml
 

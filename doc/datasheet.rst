@@ -3,7 +3,7 @@ lulvga datasheet
 
 lulvga is a programmable gain amplifier for one I or Q channel of a direct-conversion receiver's
 baseband, on IHP SG13G2 at 1.2 V. It gives 0 to 42 dB in 1 dB steps, at least 20 MHz of bandwidth
-into 1 pF differential, and removes DC offset with a continuous-time loop in each of its two
+into 1 pF differential except on the slow process at 85 C (19.97 MHz at code 42), and removes DC offset with a continuous-time loop in each of its two
 stages. The channel (``lulvga_channel``, SPICE) and its sequencer (``lulvga_sequencer``,
 SystemVerilog) are delivered together: the sequencer decodes the gain code and runs each offset
 loop's fast-settling windows after a change.
@@ -147,7 +147,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-24 (.ci/run
-on a clean clone of commit ad2f701), over the three corners, and the table is written from its
+on a clean clone of commit f0d7ac0), over the three corners, and the table is written from its
 run folders by ``make datasheet-table``. "extracted core" means the channel with its offset loops
 simulated from the drawn layout (capacitance only) and the other blocks on their schematics. Rows
 over mismatch give the least and greatest sample and no typical value.
