@@ -147,7 +147,7 @@ Electrical characteristics
 --------------------------
 
 All figures come from the whole run ``signoff run signoff/lulvga.toml`` of 2026-12-24 (.ci/run
-on a clean clone of commit f0d7ac0), over the three corners, and the table is written from its
+on a clean clone of commit ceb3655), over the three corners, and the table is written from its
 run folders by ``make datasheet-table``. "extracted core" means the channel with its offset loops
 simulated from the drawn layout (capacitance only) and the other blocks on their schematics. Rows
 over mismatch give the least and greatest sample and no typical value.

@@ -37,9 +37,8 @@ amplifiers' loops in a generated copy of the offset loop's schematic.
 ## Results
 
 From the whole run `signoff run signoff/lulvga.toml` of 2026-12-24 (.ci/run on a clean clone of
-commit f0d7ac0, 1570 s on 8 cores, SIGNOFF OPEN for the channel, whose bandwidth row is missed
-and listed in signoff/pending; the drawn offset loop passed its rows, DRC and LVS, and failed only
-its planted fault's build, mended since, see the design notes),
+commit ceb3655, 1595 s on 8 cores, SIGNOFF OPEN for the channel, whose bandwidth row is missed
+and listed in signoff/pending, and SIGNOFF PASS for the drawn offset loop),
 worst over the typical, slow_cold and fast_hot corners and the mismatch samples that each row
 asks for. Every analog figure comes from the channel with its offset loops extracted from the
 drawn layout (capacitance only) and the other blocks on their schematics. The model's row holds
@@ -126,11 +125,11 @@ Each command sets up its own Python environment (build/venv) and builds the sequ
 
 CI runs `.ci/run` on a clean clone: it installs what is missing, runs `make test` and then
 `make signoff`, prints signoff/pending and fails on any verdict other than SIGNOFF PASS or
-SIGNOFF OPEN. The whole run of 2026-12-24 (commit f0d7ac0) took 26.2 minutes on 8 cores, against an
-aim of 30 and a bound of 40; its processes used 163.2 CPU-minutes in all (bash times), and its
-ngspice runs 156.4 core-minutes of elapsed time (`make run-time`), against 200 for the
-specification's simulations. It ended SIGNOFF OPEN for the channel and SIGNOFF FAIL for the drawn
-offset loop on its planted fault's build. The stretch rows are printed and gate nothing.
+SIGNOFF OPEN. The whole run of 2026-12-24 (commit ceb3655) took 26.6 minutes on 8 cores, against an
+aim of 30 and a bound of 40; its processes used 166.5 CPU-minutes in all (bash times), and its
+ngspice runs 159.3 core-minutes of elapsed time (`make run-time`), against 200 for the
+specification's simulations. It ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
+offset loop. The stretch rows are printed and gate nothing.
 
 `make levels` prints the levels bench at code 42 at the three corners: the smallest saturation
 margin of the channel's MOS devices (each against its own vdss, with switches, logic, gates on a
