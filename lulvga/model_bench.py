@@ -17,7 +17,6 @@ from lulvga.settling_bench import ERRORS, FALLBACK
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
-SEQUENCER = ROOT / "rtl" / "lulvga_sequencer.sv"
 PARAMETER_FILE = "model_parameters.json"
 
 
@@ -164,7 +163,7 @@ def windows():
     """The sequencer's low-gain window and each stage's restore window in clocks, from the RTL's
     parameter defaults: (fast, coarse restore, fine restore)."""
     try:
-        return bench_clock.windows(SEQUENCER)
+        return bench_clock.windows()
     except (OSError, ValueError) as problem:
         raise BenchError(str(problem)) from problem
 

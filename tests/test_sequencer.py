@@ -9,7 +9,6 @@ from lulvga import bench_clock, decode
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "tests" / "sequencer_tb.sv", ROOT / "rtl" / "lulvga_sequencer.sv"]
 SAMPLE = re.compile(r"^([01xz]) ([01xz]{22}) ([01xz]) ([01xz]) ([01xz]) ([01xz])$")
-WINDOWS = ("FAST_CYCLES", "RESTORE_COARSE_CYCLES", "RESTORE_FINE_CYCLES")
 
 # (miller_low_c, loop_bypass_c, miller_low_f, loop_bypass_f) in each part of a sequence
 LOW = (1, 0, 1, 0)
@@ -22,9 +21,9 @@ def simulate(folder, rows):
     (folder / "stimulus.txt").write_text("".join(f"{rst_n}{code:06b}\n" for rst_n, code in rows))
     run = subprocess.run(["vvp", "-n", "sequencer_tb.vvp", f"+cycles={len(rows)}"], cwd=folder,
                          capture_output=True, text=True, check=True)
-    parameters = dict(re.findall(rf"(?m)^({'|'.join(WINDOWS)}) (\d+)$", run.stdout))
+    parameters = dict(re.findall(rf"(?m)^({'|'.join(bench_clock.WINDOWS)}) (\d+)$", run.stdout))
     samples = [SAMPLE.match(line).groups() for line in run.stdout.splitlines() if SAMPLE.match(line)]
-    return tuple(int(parameters[name]) for name in WINDOWS), samples
+    return tuple(int(parameters[name]) for name in bench_clock.WINDOWS), samples
 
 
 class Trace:
