@@ -3,10 +3,12 @@ lulvga datasheet
 
 lulvga is a programmable gain amplifier for one I or Q channel of a direct-conversion receiver's
 baseband, on IHP SG13G2 at 1.2 V. It gives 0 to 42 dB in 1 dB steps, at least 20 MHz of bandwidth
-into 1 pF differential except on the slow process at 85 C (19.97 MHz at code 42), and removes DC offset with a continuous-time loop in each of its two
-stages. The channel (``lulvga_channel``, SPICE) and its sequencer (``lulvga_sequencer``,
-SystemVerilog) are delivered together: the sequencer decodes the gain code and runs each offset
-loop's fast-settling windows after a change.
+into 1 pF differential except on the slow process, where code 42 misses it: 19.97 MHz at 85 C, and
+18.45 MHz at -40 C with 20 mV of input offset, which mismatch lowers further (signoff/pending). It
+removes DC offset with a continuous-time loop in each of its two stages. The channel
+(``lulvga_channel``, SPICE) and its sequencer (``lulvga_sequencer``, SystemVerilog) are delivered
+together: the sequencer decodes the gain code and runs each offset loop's fast-settling windows
+after a change.
 
 .. code-block:: text
 
@@ -155,8 +157,9 @@ over mismatch give the least and greatest sample and no typical value.
 .. include:: datasheet_characteristics.rst
 
 The input noise misses the specification's stretch goal of 25 nV/rtHz at every corner (27.1 to
-33.3 nV/rtHz), and HD3 meets its stretch goal of -50 dBc with 0.3 dB to spare at slow_cold and
-code 42. Neither stretch row gates a release.
+33.3 nV/rtHz). HD3 meets its stretch goal of -50 dBc at the three corners, with 0.3 dB to spare
+at slow_cold and code 42, and misses it on the slow process at 1.08 V and 85 C. Neither stretch
+row gates a release.
 
 From the model, which takes its parameters from block runs at each corner (``make
 model-records`` of 2026-12-24, offset loop extracted; see the design notes for how it compares
@@ -280,7 +283,8 @@ The channel's bandwidth at code 42 misses the specification's 20 MHz on the slow
 on commit ea1fb64, offset loop extracted). The coarse stage at 21 dB carries the offset as DC
 current through its followers, and one of them runs short of bias at slow_cold; more sink
 current restores the bandwidth but lifts the low-gain settings (design notes, Bandwidth over the
-temperature range).
+temperature range). Device mismatch adds to the input offset in the coarse followers, and with
+both the bandwidth at slow_cold, code 42, fails by more than with the offset alone.
 
 .. image:: tracking_range.png
 

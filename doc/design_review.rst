@@ -348,3 +348,9 @@ through the plan; it found the faults below.
        low-gain settings through the sinks' output conductance (design notes, Bandwidth over the
        temperature range).
      - bandwidth row, in signoff/pending
+   * - R9
+     - HD3 misses -50 dBc on the slow process at 1.08 V, 85 C; input offset with mismatch lowers
+       the code-42 bandwidth further.
+     - documents
+     - README and datasheet state where both rows miss.
+     - no bench runs either case; bandwidth_input_offset in signoff/pending
