@@ -4,11 +4,11 @@ lulvga datasheet
 lulvga is a programmable gain amplifier for one I or Q channel of a direct-conversion receiver's
 baseband, on IHP SG13G2 at 1.2 V. It gives 0 to 42 dB in 1 dB steps, at least 20 MHz of bandwidth
 into 1 pF differential except on the slow process, where code 42 misses it: 19.97 MHz at 85 C, and
-18.45 MHz at -40 C with 20 mV of input offset, which mismatch lowers further (signoff/pending). It
-removes DC offset with a continuous-time loop in each of its two stages. The channel
-(``lulvga_channel``, SPICE) and its sequencer (``lulvga_sequencer``, SystemVerilog) are delivered
-together: the sequencer decodes the gain code and runs each offset loop's fast-settling windows
-after a change.
+18.45 MHz at -40 C with 20 mV of input offset, which mismatch lowers further (whole run of
+ceb3655, offset loop extracted; signoff/pending). It removes DC offset with a continuous-time loop
+in each of its two stages. The channel (``lulvga_channel``, SPICE) and its sequencer
+(``lulvga_sequencer``, SystemVerilog) are delivered together: the sequencer decodes the gain code
+and runs each offset loop's fast-settling windows after a change.
 
 .. code-block:: text
 
